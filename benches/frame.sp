@@ -30,20 +30,6 @@ xrstnbuf rstn rstn_in vddb 0 sg13g2_buf_1
 xgarvi clk rstn start stop arm clear fastclk started done vc1 vbp1 vc2 vbp2
 + ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 vdd 0 garvi
 
-* polyphase sampler load on the taps
-xtap1 tap1 ph1 vddb 0 sg13g2_inv_1
-xtap2 tap2 ph2 vddb 0 sg13g2_inv_1
-xtap3 tap3 ph3 vddb 0 sg13g2_inv_1
-xtap4 tap4 ph4 vddb 0 sg13g2_inv_1
-xtap5 tap5 ph5 vddb 0 sg13g2_inv_1
-xtap6 tap6 ph6 vddb 0 sg13g2_inv_1
-xtap7 tap7 ph7 vddb 0 sg13g2_inv_1
-xtap8 tap8 ph8 vddb 0 sg13g2_inv_1
-xtap9 tap9 ph9 vddb 0 sg13g2_inv_1
-xtap10 tap10 ph10 vddb 0 sg13g2_inv_1
-xtap11 tap11 ph11 vddb 0 sg13g2_inv_1
-xtap12 tap12 ph12 vddb 0 sg13g2_inv_1
-
 * core outputs into the logic, each through the next stage's buffer
 xstartedbuf started_l started vdd 0 sg13g2_buf_1
 xdonebuf done_l done vdd 0 sg13g2_buf_1
@@ -64,20 +50,3 @@ alogicout [d_arm d_clear d_valid d_overflow d_timeout d_orphan d_busy2 d_busy1 d
 * arm and clear reach the core through kit buffers on the interpolator's supply
 xarmbuf arm o_arm vdd 0 sg13g2_buf_2
 xclearbuf clear o_clear vdd 0 sg13g2_buf_2
-
-* observed outputs
-xvalidbuf valid o_valid vddb 0 sg13g2_buf_1
-xoverflowbuf overflow o_overflow vddb 0 sg13g2_buf_1
-xtimeoutbuf timeout o_timeout vddb 0 sg13g2_buf_1
-xorphanbuf orphan o_orphan vddb 0 sg13g2_buf_1
-xbusy0buf busy0 o_busy0 vddb 0 sg13g2_buf_1
-xbusy1buf busy1 o_busy1 vddb 0 sg13g2_buf_1
-xbusy2buf busy2 o_busy2 vddb 0 sg13g2_buf_1
-xcode0buf code0 o_code0 vddb 0 sg13g2_buf_1
-xcode1buf code1 o_code1 vddb 0 sg13g2_buf_1
-xcode2buf code2 o_code2 vddb 0 sg13g2_buf_1
-xcode3buf code3 o_code3 vddb 0 sg13g2_buf_1
-xcode4buf code4 o_code4 vddb 0 sg13g2_buf_1
-xcode5buf code5 o_code5 vddb 0 sg13g2_buf_1
-xcode6buf code6 o_code6 vddb 0 sg13g2_buf_1
-xcode7buf code7 o_code7 vddb 0 sg13g2_buf_1

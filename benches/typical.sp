@@ -4,25 +4,25 @@
 .param vdd=1.2
 .param trise=50p width=0.5n
 .param tl=300n tfl=200p
-.param t1=720n tf1=5p
-.param t2=765n tf2=40p
-.param t3=810n tf3=75p
-.param t4=855n tf4=110p
-.param t5=900n tf5=150p
-.param t6=945n tf6=200p
-.param t7=990n tf7=240p
-.param t8=1035n tf8=280p
-.param t9=1080n tf9=320p
-.param t10=1125n tf10=360p
-.param t11=1170n tf11=390p
-.param t12=1215n tf12=410p
-.param tb=1260n tfb=200p tagain=1n
-.param tn=1305n
-.param tover=1375n tfover=650p
-.param te=1435n tfe=100p
+.param t1=705n tf1=5p
+.param t2=750n tf2=40p
+.param t3=795n tf3=75p
+.param t4=840n tf4=110p
+.param t5=885n tf5=150p
+.param t6=930n tf6=200p
+.param t7=975n tf7=240p
+.param t8=1020n tf8=280p
+.param t9=1065n tf9=320p
+.param t10=1110n tf10=360p
+.param t11=1155n tf11=390p
+.param t12=1200n tf12=410p
+.param tb=1245n tfb=200p tagain=1n
+.param tover=1290n tfover=650p
+* an overflow conversion runs sixteen passages, so the next hit comes 60 ns later
+.param tn=1350n
 
 * hits: lock wait, twelve across the step, a second hit 1 ns after a first,
-* START with no STOP, Tf beyond the counter, and one more to show re-arm
+* Tf beyond the counter, and START with no STOP
 vstart start_source 0 pwl(0 0
 + {tl} 0 {tl+trise} {vdd} {tl+width} {vdd} {tl+width+trise} 0
 + {t1} 0 {t1+trise} {vdd} {t1+width} {vdd} {t1+width+trise} 0
@@ -39,9 +39,8 @@ vstart start_source 0 pwl(0 0
 + {t12} 0 {t12+trise} {vdd} {t12+width} {vdd} {t12+width+trise} 0
 + {tb} 0 {tb+trise} {vdd} {tb+width} {vdd} {tb+width+trise} 0
 + {tb+tagain} 0 {tb+tagain+trise} {vdd} {tb+tagain+width} {vdd} {tb+tagain+width+trise} 0
-+ {tn} 0 {tn+trise} {vdd} {tn+width} {vdd} {tn+width+trise} 0
 + {tover} 0 {tover+trise} {vdd} {tover+width} {vdd} {tover+width+trise} 0
-+ {te} 0 {te+trise} {vdd} {te+width} {vdd} {te+width+trise} 0)
++ {tn} 0 {tn+trise} {vdd} {tn+width} {vdd} {tn+width+trise} 0)
 rstart start_source start_in 100
 xstartbuf start start_in vddb 0 sg13g2_buf_1
 
@@ -61,18 +60,18 @@ vstop stop_source 0 pwl(0 0
 + {t12+tf12} 0 {t12+tf12+trise} {vdd} {t12+tf12+width} {vdd} {t12+tf12+width+trise} 0
 + {tb+tfb} 0 {tb+tfb+trise} {vdd} {tb+tfb+width} {vdd} {tb+tfb+width+trise} 0
 + {tb+tagain+tfb} 0 {tb+tagain+tfb+trise} {vdd} {tb+tagain+tfb+width} {vdd} {tb+tagain+tfb+width+trise} 0
-+ {tover+tfover} 0 {tover+tfover+trise} {vdd} {tover+tfover+width} {vdd} {tover+tfover+width+trise} 0
-+ {te+tfe} 0 {te+tfe+trise} {vdd} {te+tfe+width} {vdd} {te+tfe+width+trise} 0)
++ {tover+tfover} 0 {tover+tfover+trise} {vdd} {tover+tfover+width} {vdd} {tover+tfover+width+trise} 0)
 rstop stop_source stop_in 100
 xstopbuf stop stop_in vddb 0 sg13g2_buf_1
 
-.options method=gear reltol=1e-4
+* KLU is the faster solver at this size; no .noise runs here
+.options method=gear klu
 .control
-save v(start) v(stop) v(arm) v(valid) v(overflow) v(timeout) v(orphan)
-+ v(busy0) v(busy1) v(busy2) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-tran 20p 1475n 0 20p
+save v(start) v(stop) v(o_arm) v(o_valid) v(o_overflow) v(o_timeout) v(o_orphan)
++ v(o_busy0) v(o_busy1) v(o_busy2) v(o_code0) v(o_code1) v(o_code2) v(o_code3) v(o_code4) v(o_code5) v(o_code6) v(o_code7)
+tran 20p 1430n 0 20p
 wrdata hits.txt v(start) v(stop)
-wrdata logic.txt v(arm) v(valid) v(overflow) v(timeout) v(orphan) v(busy0) v(busy1) v(busy2)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+wrdata logic.txt v(o_arm) v(o_valid) v(o_overflow) v(o_timeout) v(o_orphan) v(o_busy0) v(o_busy1) v(o_busy2)
++ v(o_code0) v(o_code1) v(o_code2) v(o_code3) v(o_code4) v(o_code5) v(o_code6) v(o_code7)
 .endc
 .end

@@ -3,9 +3,9 @@
 
 .param vdd=1.2
 .param trise=50p width=2n
-.param t1=720n tf1=40p
-.param t2=920n tf2=200p
-.param t3=965n tf3=400p
+.param t1=705n tf1=40p
+.param t2=905n tf2=200p
+.param t3=950n tf3=400p
 
 vstart start_source 0 pwl(0 0
 + {t1} 0 {t1+trise} {vdd} {t1+width} {vdd} {t1+width+trise} 0
@@ -21,17 +21,18 @@ vstop stop_source 0 pwl(0 0
 rstop stop_source stop_in 100
 xstopbuf stop stop_in vddb 0 sg13g2_buf_1
 
-.options method=gear reltol=1e-4
+* KLU is the faster solver at this size; no .noise runs here
+.options method=gear klu
 .control
-save v(vdd) i(vsupply) v(start) v(stop) v(arm) v(valid) v(overflow) v(timeout) v(orphan)
-+ v(busy0) v(busy1) v(busy2) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-tran 20p 1005n 0 20p
+save v(vdd) i(vsupply) v(start) v(stop) v(o_arm) v(o_valid) v(o_overflow) v(o_timeout) v(o_orphan)
++ v(o_busy0) v(o_busy1) v(o_busy2) v(o_code0) v(o_code1) v(o_code2) v(o_code3) v(o_code4) v(o_code5) v(o_code6) v(o_code7)
+tran 20p 990n 0 20p
 let supply_power = -v(vdd) * i(vsupply)
-meas tran supply_w avg supply_power from=715n to=915n
+meas tran supply_w avg supply_power from=700n to=900n
 let power_mw = supply_w * 1000
 print power_mw
 wrdata hits.txt v(start) v(stop)
-wrdata logic.txt v(arm) v(valid) v(overflow) v(timeout) v(orphan) v(busy0) v(busy1) v(busy2)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+wrdata logic.txt v(o_arm) v(o_valid) v(o_overflow) v(o_timeout) v(o_orphan) v(o_busy0) v(o_busy1) v(o_busy2)
++ v(o_code0) v(o_code1) v(o_code2) v(o_code3) v(o_code4) v(o_code5) v(o_code6) v(o_code7)
 .endc
 .end

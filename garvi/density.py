@@ -107,3 +107,49 @@ def _widths(widths):
 def _check_lsb(lsb):
     if not (np.isfinite(lsb) and lsb > 0):
         raise DensityError(f"LSB must be a positive number, not {lsb!r}")
+
+
+def report(record, hits=4096):
+    """Lines of text: bin edges, a code density histogram of hits uniform over the step, filtered bins, DNL.
+
+    record holds the vernier bench's figures in ps: lsb_ps, threshold_ps, tau1_ps and cycles_ps (the first
+    cycle's gain, then each later cycle's decrement).
+    """
+    try:
+        lsb, threshold, tau1 = (float(record[key]) for key in ("lsb_ps", "threshold_ps", "tau1_ps"))
+        cycles = np.asarray(record["cycles_ps"], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise DensityError(f"the record lacks a figure or holds one that is not a number: {error}") from None
+    edges = bin_edges(cycles, threshold, tau1)
+    counts = code_density(edges, uniform_hits(tau1, hits))
+    widths = density_widths(counts, tau1)
+    kept = filtered_widths(np.diff(edges), lsb)
+    values = dnl(kept, lsb)
+    lines = [f"LSB {lsb:.2f} ps, arbiter threshold {threshold:.2f} ps, phase step {tau1:.1f} ps, {hits} hits"]
+    lines.append("code  from_ps  to_ps  hits  width_ps")
+    for code, count in enumerate(counts, start=1):
+        lines.append(f"{code:4d} {edges[code - 1]:8.1f} {edges[code]:6.1f} {count:5d} {widths[code - 1]:9.2f}")
+    lines.append("after filtration: code  width_ps  dnl_lsb")
+    for code, (width, value) in enumerate(zip(kept, values), start=1):
+        lines.append(f"{code:4d} {width:9.2f} {value:+8.3f}")
+    lines.append(f"largest DNL magnitude {largest(values):.3f} LSB")
+    return lines
+
+
+def main(argv):
+    import json
+
+    if len(argv) != 2:
+        raise SystemExit("usage: python -m garvi.density DENSITY_JSON")
+    try:
+        with open(argv[1]) as handle:
+            record = json.load(handle)
+        print("\n".join(report(record)))
+    except (OSError, ValueError, DensityError) as error:
+        raise SystemExit(f"density: {error}") from None
+
+
+if __name__ == "__main__":
+    import sys
+
+    main(sys.argv)

@@ -18,7 +18,9 @@ module conversion_ctrl (
 );
 
   localparam int LockCycles = 128;
-  localparam logic [2:0] TimeoutCycles = 3'd5;
+  // Sixteen passages at the 1.6 ns loop period of the slow corner, launch and
+  // synchronizer included, take up to 37 ns from START; the timeout must come later.
+  localparam logic [2:0] TimeoutCycles = 3'd7;
   localparam logic [2:0] ClearCycles = 3'd2;
 
   typedef enum logic [1:0] {LOCK, IDLE, CONVERT, FLUSH} state_t;
@@ -28,8 +30,8 @@ module conversion_ctrl (
   logic       reset_n;
   logic [7:0] lock_count;
   logic       locked;
-  logic       started_meta, done_meta, orphan_meta, extra_meta;
-  logic       started_sync, done_sync, orphan_sync, extra_sync;
+  logic       started_meta, done_meta, orphan_meta, overflow_meta, extra_meta;
+  logic       started_sync, done_sync, orphan_sync, overflow_sync, extra_sync;
   logic       extra_start, extra_ack, extra_reset_n, busy_window;
   logic       enable, enable_latched, gclk;
   logic [2:0] timer;
@@ -58,11 +60,13 @@ module conversion_ctrl (
       {started_sync, started_meta} <= '0;
       {done_sync, done_meta}       <= '0;
       {orphan_sync, orphan_meta}   <= '0;
+      {overflow_sync, overflow_meta} <= '0;
       {extra_sync, extra_meta}     <= '0;
     end else begin
       {started_sync, started_meta} <= {started_meta, started};
       {done_sync, done_meta}       <= {done_meta, done};
       {orphan_sync, orphan_meta}   <= {orphan_meta, orphan};
+      {overflow_sync, overflow_meta} <= {overflow_meta, overflow};
       {extra_sync, extra_meta}     <= {extra_meta, extra_start};
     end
 
@@ -83,7 +87,7 @@ module conversion_ctrl (
   // The gated clock also runs through reset and the lock wait. With it stopped
   // there, a two-state simulator never applies the asynchronous reset, and clear
   // stays low while the DLLs lock.
-  assign enable = state != IDLE || started_sync || done_sync || orphan_sync || extra_sync || extra_ack;
+  assign enable = state != IDLE || started_sync || done_sync || orphan_sync || overflow_sync || extra_sync || extra_ack;
 
   always_latch
     if (!clk)
@@ -113,14 +117,16 @@ module conversion_ctrl (
           end
 
         IDLE, CONVERT:
-          if (orphan_sync || done_sync || (state == CONVERT && timer == TimeoutCycles - 3'd1)) begin
+          // an overflow ends the conversion as done does, so that a long Tf never
+          // reaches the timeout, which is kept for a START with no STOP
+          if (orphan_sync || done_sync || overflow_sync || (state == CONVERT && timer == TimeoutCycles - 3'd1)) begin
             state <= FLUSH;
             arm   <= 1'b0;
             clear <= 1'b1;
             timer <= '0;
             if (orphan_sync)
               orphan_flag <= 1'b1;
-            else if (done_sync) begin
+            else if (done_sync || overflow_sync) begin
               code          <= count;
               valid         <= ~overflow;
               overflow_flag <= overflow;

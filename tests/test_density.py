@@ -138,3 +138,24 @@ def test_linearity_takes_the_mean_decrement_as_lsb():
     result = linearity([36 * PS, 40 * PS] * 6, 0, TAU1)
     assert result["lsb"] / PS == pytest.approx(38)
     assert result["dnl"][:2] == pytest.approx([36 / 38 - 1, 40 / 38 - 1])
+
+
+# report read by make codedensity
+
+def test_report_counts_every_hit_and_keeps_a_wide_last_bin():
+    from garvi.density import report
+    record = {"lsb_ps": 38.0, "threshold_ps": 2.0, "tau1_ps": 416.6667, "cycles_ps": [38.0] * 12}
+    lines = report(record, hits=4000)
+    rows = [line.split() for line in lines[2:13]]
+    assert sum(int(row[3]) for row in rows) == 4000
+    # first bin 2 + 38 ps, last bin 416.7 - 382 = 34.7 ps, kept because it is over LSB/4
+    assert lines[-1] == "largest DNL magnitude 0.088 LSB"
+    assert lines[14].split()[2] == "+0.053" and lines[-2].split()[2] == "-0.088"
+
+
+def test_report_refuses_a_garbled_record():
+    from garvi.density import report
+    with pytest.raises(DensityError):
+        report({"lsb_ps": "fast", "threshold_ps": 2.0, "tau1_ps": 416.7, "cycles_ps": [38.0] * 12})
+    with pytest.raises(DensityError):
+        report({"threshold_ps": 2.0, "tau1_ps": 416.7, "cycles_ps": [38.0] * 12})

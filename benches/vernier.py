@@ -1,0 +1,352 @@
+"""Vernier core bench: delay line trim to one period plus each pump's static phase error, two core
+conversions, arbiter threshold by bisection, LSB and DNL of one phase step."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.getcwd())
+
+from garvi import density  # noqa: E402
+from garvi.waves import WaveError, crossings, read_wrdata  # noqa: E402
+from pump_offset import static_phase_error  # noqa: E402
+
+PERIOD = 5e-9
+TAU1 = PERIOD / 12
+TAU2 = PERIOD / 11
+NOMINAL_LSB = TAU2 - TAU1
+PS = 1e-12
+
+# vc that brings each line near one period, and the slope of log delay against vc, to start the trim search
+VC_START = {"tt": (0.58, 0.565), "ss": (0.67, 0.65), "ff": (0.53, 0.51)}
+LOG_SLOPE = -5.0
+
+PARENTS = ("circuits/edge_detector.sp", "circuits/vernier_loop.sp", "circuits/vernier_core.sp")
+
+START_AT = 0.5e-9
+BISECTION_STEPS = 5
+BISECTION_HALF_WINDOW = 12 * PS
+TRIM_TOLERANCE = 0.25 * PS
+TRIM_ITERATIONS = 6
+FINGERPRINT_TOLERANCE = 1e-6
+
+
+class BenchError(Exception):
+    pass
+
+
+class Bench:
+    def __init__(self):
+        try:
+            self.header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
+            self.netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
+            self.work = os.path.abspath(os.environ["SIGNOFF_DIR"])
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.process = os.environ.get("SIGNOFF_PROCESS", self.corner[:2])
+            self.kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"signoff environment incomplete: {error}") from None
+        self.root = os.getcwd()
+        self.decks = 0
+        self.started = time.monotonic()
+        self.write_spiceinit()
+        self.kit_cells = self.write_kit_cells()
+
+    # simulation plumbing
+
+    def write_spiceinit(self):
+        osdi = os.path.join(self.kit, "libs.tech/ngspice/osdi")
+        lines = ["set num_threads=1", "set ng_nomodcheck"]
+        lines += [f"osdi '{osdi}/{name}.osdi'" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+        with open(os.path.join(self.work, ".spiceinit"), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+    def write_kit_cells(self):
+        """Kit cells used by the parent blocks and the bench that the netlist does not already define."""
+        library = os.path.join(self.kit, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+        with open(self.netlist) as handle:
+            defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", handle.read(), re.M | re.I))
+        with open(library) as handle:
+            text = handle.read()
+        blocks = re.findall(r"^\.subckt\s+(\S+).*?^\.ends.*?$", text, re.M | re.S | re.I)
+        bodies = re.findall(r"^(\.subckt\s+\S+.*?^\.ends.*?)$", text, re.M | re.S | re.I)
+        if not bodies or len(blocks) != len(bodies):
+            raise BenchError(f"{library}: no standard cells read")
+        path = os.path.join(self.work, "kit_cells.spice")
+        with open(path, "w") as handle:
+            for name, body in zip(blocks, bodies):
+                if name not in defined:
+                    handle.write(body + "\n\n")
+        return path
+
+    def includes(self, parents):
+        lines = [f".include {self.header}", f".include {self.netlist}", f".include {self.kit_cells}"]
+        if parents:
+            lines += [f".include {os.path.join(self.root, name)}" for name in PARENTS]
+        return lines + [".option reltol=1e-4 method=gear"]
+
+    def run(self, name, lines):
+        deck = os.path.join(self.work, name + ".sp")
+        with open(deck, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        result = subprocess.run(["ngspice", "-b", deck], cwd=self.work, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        with open(os.path.join(self.work, name + ".log"), "w") as handle:
+            handle.write(log)
+        self.decks += 1
+        errors = [line for line in log.splitlines() if re.search(r"\berror\b|timestep too small|singular", line, re.I)]
+        if result.returncode != 0 or errors:
+            raise BenchError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(errors[:3])}")
+
+    def waves(self, name, nodes):
+        try:
+            return read_wrdata(os.path.join(self.work, name + ".dat"), nodes)
+        except WaveError as error:
+            raise BenchError(str(error)) from None
+
+    def rises(self, wave):
+        return crossings(*wave, self.vdd / 2, "rise")
+
+    # delay line trim
+
+    def line(self, name, cells, vc, vbp):
+        taps = [f"{name}{k}" for k in range(cells + 2)]
+        lines = [f"x{name}in {name}head {name}src vdd 0 sg13g2_buf_1",
+                 f"x{name}0 {name}head {taps[0]} {vc} {vbp} vdd 0 delay_cell"]
+        for k in range(cells + 1):
+            lines.append(f"x{name}{k + 1} {taps[k]} {taps[k + 1]} {vc} {vbp} vdd 0 delay_cell")
+        for k in range(cells + 1):
+            lines.append(f"x{name}tap{k} {name}ph{k} {taps[k]} vdd 0 sg13g2_inv_1")
+            lines.append(f"x{name}wire{k} {taps[k]} 0 cparasitic c=2f")
+        return lines, taps[0], taps[cells]
+
+    def line_delays(self, vc1, vc2, vbp, tag):
+        # the vc_bias instances come first in this deck and in the core deck, so a mismatch sample draws
+        # the same devices for both and the core sees the vbp that the lines were trimmed with
+        one, first1, last1 = self.line("p", 12, "vc1", "vbp1")
+        two, first2, last2 = self.line("q", 11, "vc2", "vbp2")
+        name = f"trim_{tag}"
+        lines = ["* delay line trim", *self.includes(False),
+                 "xbias1 vc1 vbp1 vdd 0 vc_bias", "xbias2 vc2 vbp2 vdd 0 vc_bias",
+                 f".nodeset v(vbp1)={vbp[0]:.4f} v(vbp2)={vbp[1]:.4f}" if vbp else "*",
+                 "vdd vdd 0 {vdd}", f"vc1 vc1 0 {vc1:.6f}", f"vc2 vc2 0 {vc2:.6f}",
+                 "vp psrc 0 pwl(0 0 0.2n 0 0.23n {vdd})", "vq qsrc 0 pwl(0 0 0.2n 0 0.23n {vdd})",
+                 *one, *two, ".control", "tran 10p 9n",
+                 f"wrdata {name}.dat v({first1}) v({last1}) v({first2}) v({last2}) v(vbp1) v(vbp2)",
+                 ".endc", ".end"]
+        self.run(name, lines)
+        w = self.waves(name, ["p0", "p12", "q0", "q11", "vbp1", "vbp2"])
+        delays = []
+        for first, last in (("p0", "p12"), ("q0", "q11")):
+            a, b = self.rises(w[first]), self.rises(w[last])
+            if a.size != 1 or b.size != 1:
+                raise BenchError(f"{name}: no single edge through the line ({a.size}, {b.size} crossings)")
+            delays.append(b[0] - a[0])
+        return np.array(delays), (w["vbp1"][1][0], w["vbp2"][1][0])
+
+    def trim(self):
+        """vc of each line so that its delay is one period plus its pump's static phase error."""
+        if self.process not in VC_START:
+            raise BenchError(f"no trim start for process {self.process!r}")
+        target = np.array([PERIOD, PERIOD])
+        vc = np.array(VC_START[self.process])
+        slope = np.array([LOG_SLOPE, LOG_SLOPE])
+        errors = None
+        previous = None
+        vbp = None
+        for iteration in range(TRIM_ITERATIONS):
+            delays, vbp = self.line_delays(*vc, vbp, iteration)
+            top = (vc >= self.vdd) & (delays > target)
+            if np.any(top):
+                raise BenchError(f"a line cannot reach its target at vc = vdd: {delays[top] / PS} ps")
+            if iteration == 1:
+                local = (np.log(delays) - np.log(previous[1])) / (vc - previous[0])
+                reach = vc + (np.log(target) - np.log(delays)) / local
+                if np.any(reach > self.vdd):
+                    raise BenchError(f"a line cannot reach one period below vc = vdd: {delays / PS} ps at vc {vc}")
+                try:
+                    errors = np.array([static_phase_error(self.work, [self.header, self.netlist, self.kit_cells], cells, v)
+                                       for cells, v in ((12, vc[0]), (11, vc[1]))])
+                except Exception as error:
+                    raise BenchError(f"static phase error: {error}") from None
+                if not np.all(np.isfinite(errors)):
+                    raise BenchError(f"static phase error is not a number: {errors}")
+                target = PERIOD + errors
+            if errors is not None and np.all(np.abs(delays - target) < TRIM_TOLERANCE):
+                return vc, delays, errors, vbp
+            if previous is not None:
+                moved = np.abs(vc - previous[0]) > 1e-6
+                slope = np.where(moved, (np.log(delays) - np.log(previous[1])) / np.where(moved, vc - previous[0], 1), slope)
+                if np.any(slope >= 0) or not np.all(np.isfinite(slope)):
+                    raise BenchError(f"line delay does not fall with vc: {previous[1] / PS} ps at {previous[0]}, "
+                                     f"{delays / PS} ps at {vc}")
+            previous = (vc.copy(), delays)
+            vc = np.clip(vc + (np.log(target) - np.log(delays)) / slope, 0.3, self.vdd)
+        raise BenchError(f"trim did not converge: {delays / PS} ps at vc {vc}")
+
+    # core conversions
+
+    def core_lines(self, vc, vbp, tf, stop_time, step, name, nodes, stop_at_done):
+        return ["* vernier core conversion", *self.includes(True),
+                "xbias1 vc1 vbp1 vdd 0 vc_bias", "xbias2 vc2 vbp2 vdd 0 vc_bias",
+                f".param tf={tf:.6e}",
+                "vdd vdd 0 {vdd}", "vcore vddcore 0 {vdd}", f"vc1 vc1 0 {vc[0]:.6f}", f"vc2 vc2 0 {vc[1]:.6f}",
+                # starving pmos gates of the delay lines and of the seven other channels on each vbp
+                # (dll12: 15 cells of two 4u pmos, seven channels of 64u; dll11: 14 cells, seven channels of 208u)
+                "xload1 vdd vbp1 vdd vdd sg13_lv_pmos w=568u l=0.5u ng=1 as=193p ad=193p ps=1137u pd=1137u",
+                "xload2 vdd vbp2 vdd vdd sg13_lv_pmos w=1568u l=0.5u ng=1 as=533p ad=533p ps=3137u pd=3137u",
+                "xwire1 vbp1 0 cparasitic c=60f", "xwire2 vbp2 0 cparasitic c=60f",
+                "vclear clearsrc 0 pwl(0 {vdd} 0.2n {vdd} 0.23n 0)",
+                "varm armsrc 0 {vdd}",
+                f"vstart startsrc 0 pwl(0 0 {START_AT:.4e} 0 {START_AT + 30 * PS:.4e} {{vdd}})",
+                f"vstop stopsrc 0 pwl(0 0 {{{START_AT:.4e}+tf}} 0 {{{START_AT + 30 * PS:.4e}+tf}} {{vdd}})",
+                "xclearbuf clear clearsrc vdd 0 sg13g2_buf_1", "xarmbuf arm armsrc vdd 0 sg13g2_buf_1",
+                "xstartbuf start startsrc vdd 0 sg13g2_buf_1", "xstopbuf stop stopsrc vdd 0 sg13g2_buf_1",
+                "xcore start stop arm clear vc1 vbp1 vc2 vbp2 fastclk started done vddcore 0 vernier_core",
+                "xfastclkload fastclkin fastclk vdd 0 sg13g2_buf_1", "xstartedload startedin started vdd 0 sg13g2_buf_1",
+                "xdoneload donein done vdd 0 sg13g2_buf_1",
+                # latch states at power-up, without which the operating point fails at the slow corner
+                ".nodeset v(xcore.xslow.xed.q)=0 v(xcore.xslow.xed.qb)={vdd} v(xcore.xfast.xed.q)=0 "
+                f"v(xcore.xfast.xed.qb)={{vdd}} v(started)=0 v(xcore.faststarted)=0 v(done)=0 "
+                f"v(vbp1)={vbp[0]:.4f} v(vbp2)={vbp[1]:.4f}",
+                ".control", f"stop when v(done) > {self.vdd / 2:.3f}" if stop_at_done else "*", f"tran {step} {stop_time / PS:.0f}p",
+                f"wrdata {name}.dat {' '.join(f'v({node})' for node in nodes)} i(vcore)", ".endc", ".end"]
+
+    def conversion(self, bias, tf, stop_time, name, step="2p", stop_at_done=True):
+        nodes = ["xcore.slow", "xcore.fast", "done", "vbp1", "vbp2", "xcore.xslow.xa.n1", "xcore.xfast.xa.n1"]
+        self.run(name, self.core_lines(*bias, tf, stop_time, step, name, nodes, stop_at_done))
+        w = self.waves(name, nodes + ["icore"])
+        slow, fast, done = self.rises(w["xcore.slow"]), self.rises(w["xcore.fast"]), self.rises(w["done"])
+        fingerprint = np.array([w[node][1][0] for node in nodes[3:]])
+        return {"slow": slow, "fast": fast, "done": done, "fingerprint": fingerprint, "supply": w["icore"]}
+
+    def energy(self, result):
+        """Core supply energy from the start edge to done."""
+        time, current = result["supply"]
+        window = (time >= START_AT) & (time <= result["done"][0])
+        if np.count_nonzero(window) < 2:
+            raise BenchError("no supply current between start and done")
+        return -self.vdd * np.trapezoid(current[window], time[window])
+
+    def check_fingerprint(self, result, reference, name):
+        drift = np.max(np.abs(result["fingerprint"] - reference))
+        if drift > FINGERPRINT_TOLERANCE:
+            raise BenchError(f"{name}: the core draws other devices than the first conversion "
+                             f"(static nodes differ by {drift * 1e6:.2f} uV)")
+
+    @staticmethod
+    def code(result):
+        """Passages of the slow loop up to and including the one on which done rose."""
+        if result["done"].size == 0:
+            return None
+        return int(np.searchsorted(result["slow"], result["done"][0]))
+
+    @staticmethod
+    def lags(result, cycles):
+        slow, fast = result["slow"], result["fast"]
+        if slow.size < cycles or fast.size < cycles:
+            raise BenchError(f"a crossing is missing within {cycles} cycles: {slow.size} slow and "
+                             f"{fast.size} fast edges at the arbiter")
+        lag = fast[:cycles] - slow[:cycles]
+        if np.any(np.abs(lag) > 0.8 * np.min(np.diff(slow[:cycles]))):
+            raise BenchError("slow and fast edges at the arbiter do not pair up by passage")
+        return lag
+
+
+def main():
+    bench = Bench()
+    vc, delays, errors, trim_vbp = bench.trim()
+    print(f"vc1_v = {vc[0]:.5f}")
+    print(f"vc2_v = {vc[1]:.5f}")
+    print(f"line1_delay_ps = {delays[0] / PS:.3f}")
+    print(f"line2_delay_ps = {delays[1] / PS:.3f}")
+    print(f"static_phase_error1_ps = {errors[0] / PS:.3f}")
+    print(f"static_phase_error2_ps = {errors[1] / PS:.3f}")
+    tau1 = delays[0] / 12
+
+    # a short conversion gives the loop period and a first LSB
+    short_tf = 2.75 * NOMINAL_LSB
+    bias = (vc, trim_vbp)
+    short = bench.conversion(bias, short_tf, START_AT + 25e-9, "conversion_short")
+    reference = short["fingerprint"]
+    print(f"bias_shift_uv = {np.max(np.abs(reference[:2] - np.array(trim_vbp))) * 1e6:.3f}")
+    code_short = bench.code(short)
+    if code_short is None or code_short < 2:
+        raise BenchError(f"the conversion at Tf = {short_tf / PS:.1f} ps gave no done after two passages or more")
+    lag_short = bench.lags(short, code_short)
+    period = short["slow"][1] - short["slow"][0]
+    first_gain = short_tf - lag_short[0]
+    print(f"code_short = {code_short}")
+    print(f"slow_period_ps = {period / PS:.1f}")
+    print(f"fast_period_ps = {(short['fast'][1] - short['fast'][0]) / PS:.1f}")
+    print(f"energy_short_pj = {bench.energy(short) / 1e-12:.3f}")
+
+    # a conversion that must pass every cycle up to code 12
+    guess = float(np.mean(-np.diff(lag_short)))
+    # code 13 or 14, so that done, on which the run stops, comes after the twelfth crossing
+    top_tf = max(TAU1 + NOMINAL_LSB / 2, first_gain + 12.5 * guess)
+    top = bench.conversion(bias, top_tf, short["slow"][0] + 14.5 * period, "conversion_top")
+    bench.check_fingerprint(top, reference, "conversion_top")
+    lag_top = bench.lags(top, 12)
+    steps = np.concatenate((-np.diff(lag_top), -np.diff(lag_short)))
+    lsb = float(np.mean(steps))
+    print(f"top_tf_ps = {top_tf / PS:.1f}")
+    if bench.code(top) is not None:
+        print(f"code_top = {bench.code(top)}")
+    print(f"decrement_min_ps = {np.min(steps) / PS:.3f}")
+    print(f"decrement_max_ps = {np.max(steps) / PS:.3f}")
+    print(f"core_lsb_ps = {lsb / PS:.3f}")
+
+    # arbiter threshold by bisection of the boundary between codes 1 and 2
+    low, high = first_gain - BISECTION_HALF_WINDOW, first_gain + BISECTION_HALF_WINDOW
+    outcomes = set()
+    for step in range(BISECTION_STEPS):
+        tf = (low + high) / 2
+        name = f"bisection_{step}"
+        result = bench.conversion(bias, tf, short["slow"][0] + 0.45 * period, name, step="5p", stop_at_done=False)
+        bench.check_fingerprint(result, reference, name)
+        code = bench.code(result)
+        if code == 0:
+            raise BenchError(f"{name}: code 0 at Tf = {tf / PS:.2f} ps")
+        outcomes.add(code == 1)
+        if code == 1:
+            low = tf
+        else:
+            high = tf
+    if len(outcomes) != 2:
+        raise BenchError("the boundary of codes 1 and 2 lies outside the bisection window")
+    threshold = (low + high) / 2 - first_gain
+    print(f"arbiter_threshold_ps = {threshold / PS:.3f}")
+
+    # code density over one phase step: code 1 ends at the threshold plus the first cycle's gain, and each
+    # later code one decrement further
+    cycles = np.concatenate(([first_gain], -np.diff(lag_top)))
+    try:
+        widths = np.diff(density.bin_edges(cycles, threshold, tau1))
+        values = density.dnl(density.filtered_widths(widths, lsb), lsb)
+        worst = density.largest(values)
+    except density.DensityError as error:
+        raise BenchError(f"code density: {error}") from None
+    record = {"corner": bench.corner, "lsb_ps": lsb / PS, "threshold_ps": threshold / PS, "tau1_ps": tau1 / PS,
+              "cycles_ps": (cycles / PS).tolist()}
+    with open(os.path.join(bench.work, "density.json"), "w") as handle:
+        json.dump(record, handle, indent=1)
+    print(f"codes_in_step = {values.size}")
+    print(f"core_dnl_lsb = {worst:.4f}")
+    print(f"decks = {bench.decks}")
+    print(f"run_s = {time.monotonic() - bench.started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"vernier: {error}", file=sys.stderr)
+        sys.exit(1)

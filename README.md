@@ -1,0 +1,84 @@
+# GARVI
+
+GARVI is a gated, auto-resetting vernier fine interpolator for a calorimeter timing channel, on IHP SG13G2
+(sg13_lv devices, 1.2 V). A hit is a START edge followed by a STOP edge up to one phase step (416.7 ps) later.
+START launches a pulse in a slow ring of two delay cells (τ2 τ2) and STOP one in a fast ring (τ1 τ2). The fast
+pulse gains τ2 − τ1 = 37.9 ps on each passage, an arbiter finds the passage on which it overtakes the slow one,
+and a Johnson counter clocked by the fast ring holds the count. The conversion control then captures the
+code, clears both rings and arms the channel again.
+
+The cell delays come from two delay-locked loops on the 200 MHz reference: DLL-1 locks 12 cells to one period
+(τ1 = 416.7 ps) and DLL-2 locks 11 cells (τ2 = 454.5 ps). Their control voltages bias the ring cells of eight
+channels, so that the LSB follows the reference over process, supply and temperature.
+
+```
+                 clk (200 MHz)
+                      |
+          +-----------+-----------+
+          |                       |
+   dll12: 12 cells          dll11: 11 cells
+   pfd, charge_pump,        pfd, charge_pump,
+   vc_bias                  vc_bias
+          | vc1, vbp1             | vc2, vbp2        to eight channels
+          +-----------+-----------+
+                      |
+   START --> slow loop: loop_cell τ2, loop_cell τ2 --slow--+
+                                                           +--> arbiter --> done
+   STOP  --> fast loop: loop_cell τ1, loop_cell τ2 --fast--+
+                      |
+                   fastclk --> johnson_counter --> code
+                      |
+   clk, done, started --> conversion_ctrl --> arm, clear, valid, overflow, timeout, orphan, busy count
+```
+
+## Results
+
+Every figure below is from a `signoff sim` run of the named bench on the transistor netlists (schematic, no
+layout yet) at the named corner. Rows not yet met are listed in `signoff/pending` with their best figure.
+
+| Row | Bench, corner | Figure | Limit |
+|---|---|---|---|
+@RESULTS@
+
+## Blocks
+
+| File | Block |
+|---|---|
+| circuits/delay_cell.sp | current-starved cell, two inverters with completion keepers |
+| circuits/vc_bias.sp | pmos starving bias from vc |
+| circuits/pfd.sp | phase-frequency detector |
+| circuits/charge_pump.sp | charge pump, current set by a replica of the starving device |
+| circuits/dll12.sp, circuits/dll11.sp | the two delay-locked loops |
+| circuits/loop_cell.sp | ring cell, eight times the delay cell |
+| circuits/edge_detector.sp | ring pulse regenerator, width τ2 |
+| circuits/vernier_loop.sp | capture latch, launch, two ring cells, regenerator |
+| circuits/arbiter.sp | edge-set request latches and grant |
+| circuits/vernier_core.sp | both loops, the arbiter and bias decoupling |
+| circuits/channel_load.sp | bias load of one further channel |
+| circuits/garvi.sp | the analog part: both DLLs, one core, seven channel loads |
+| rtl/johnson_counter.sv, rtl/conversion_ctrl.sv | counter, overflow and orphan flops, conversion control |
+
+The logic runs in the benches through d_cosim and Verilator (`rtl/garvi_logic.sv` is the wrapper with one
+input and one output vector). Codes 1 to 15 are valid. A sixteenth passage raises overflow and ends the
+conversion, a conversion that sees no done within seven reference cycles of the synchronized started raises
+timeout, and a fast ring launched without a slow one (a STOP whose START was lost) raises orphan. None of
+these raises VALID, and each re-arms the channel. The dead time from START to arm is 26 to 45 ns for a valid
+code and up to 55 ns after a timeout.
+
+## Running
+
+The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Verilator, Python 3 and the
+sign-off command `signoff`, which judges every row. Only a `SIGNOFF PASS` verdict is signed off.
+
+```
+make typical                      # whole circuit at typical: lock, one phase step, the bad inputs
+make codedensity CORNER=ss_1v08_m20   # vernier core bench, code density, filtered bins and DNL
+make test                         # measurement tests, signoff run on each configuration, pending list
+```
+
+`.ci/run` installs what is missing and runs `make test`.
+
+## Documents
+
+`doc/design_notes.md` keeps each design failure with its cause and fix, and the run time of each bench.
+`doc/design_review.rst` keeps the review of the plan, with the run that covers each case.

@@ -1,0 +1,125 @@
+# Design notes
+
+These notes keep each design failure met while building GARVI, with its cause and its fix, and the run time
+of each bench. Figures name the run that made them; a run is a `signoff sim` of one bench at one corner on
+the schematic netlists unless said otherwise.
+
+## Design failures
+
+### The LSB came out at half its value
+
+The first whole-circuit run at tt (old delay cell, starving devices 1.5 um and 3 um wide at L = 2 um, with
+long-channel floors) fitted an LSB of 18.9 ps, and the vernier bench measured 19.4 ps at tt against a
+nominal 37.9 ps. The cells carried a memory of the previous passage: at a loop period of 1.1 to 1.6 ns the
+internal node between the starving device and the switch, and the slow tail of each output edge, had not
+recovered when the next pulse came, so a cell in a ring was a few percent faster than the same cell in the
+DLL, which switches once every 5 ns. The LSB is the small difference of two such delays, so a 2 % memory
+takes about a quarter of the LSB.
+
+The cell was redrawn with short, wide starving devices (L = 0.5 um, the shortest that design review case R4
+allows, nmos 2 um and pmos 4 um) whose drain nodes recover quickly, and each inverter got a completion
+keeper: a small sense inverter on its output and a series pair on each rail, released by the input edge,
+which take the output to the rail once it has passed the threshold. In a two-cell test ring the delay of a
+cell then stayed within about 0.5 % between loop periods of 1.4 ns and 5 ns, against 33 to 50 % of the
+difference lost before. The cell has 24 transistors where it had 12.
+
+### DLL lock bench paired the wrong edges
+
+The first DLL-2 lock run with the new cell reported a delay of 4 ps against 5 ns. An edge launched during
+the supply ramp crossed the line after 30 ns, when the bench began pairing edges, so every later edge at
+the last tap was paired with the line edge one period after its own. The bench now pairs from 45 ns, one
+period after reset is released, when the preset line is shorter than one period.
+
+### DLL-2 overshot its lock
+
+With the new cell and the first pump (about 200 uA of idle current) DLL-2 overshot its lock by 167 ps at tt
+and came back over some 15 cycles. Its pmos bias lags vc, because the diode in vc_bias drives the starving
+pmos gates of eight channels (about 9 pF), and the loop ran ahead of it. Cutting the pump current by four
+(the replica nmos is now 0.5/2 um), with both loop capacitors at 1.4 pF and vc_bias halved to save power, left
+an overshoot of 180 ps, because the halved bias doubled the lag. DLL-2 now has two vc_bias instances in
+parallel and a 5.4 pF loop capacitor, so its loop gain is near 0.06 a cycle against a lag of about 20 ns,
+and its delay approaches the lock from below without overshoot (dll2_lock run at tt).
+DLL-1, with the halved vc_bias and a 1.4 pF loop capacitor, then overshot by 225 ps at tt (dll1_lock run),
+through the same lag on its smaller load, so its loop capacitor was also made 5.4 pF.
+
+### Static phase error grew with the smaller pump
+
+With a quarter of the pump current the vernier bench's pump search found static phase errors of −15 ps
+(DLL-1) and −21 ps (DLL-2) at tt, against a few ps before. The offset is set by charge that does not scale
+with the current (switch injection and the detector's reset pulse), so in time it grew as the current fell.
+The mismatch of the up and down currents was 6.5 % until the cascode bias resistors were doubled to keep
+their 0.2 V drop (1.8 % after). The trim load on the detector's reference input was raised from a 0.2 um to a 0.8 um gate, which delays
+the reference about 10 ps more and moved the errors to −4.8 ps and −10.1 ps at tt, and then to a 1.1 um
+gate to centre the two.
+
+### Power over the limit
+
+The first whole-circuit run at tt drew 1.29 mW against the 1.0 mW limit. With the new cell a DLL alone drew
+0.68 mW at tt (DLL-1 lock run): about 0.24 mW in the pump's idle current, 0.15 mW in vc_bias and the rest in
+the line. The pump current was cut by four and vc_bias by two (DLL-2 keeps two of them, see above). DLL-2
+still draws 0.47 mW at tt (dll2_lock run), of which about 0.26 mW is its line of 14 cells with keepers.
+
+### Overflow read as a timeout
+
+The first typical run at tt judged every code and the busy case right, but the hit with Tf = 650 ps raised
+timeout instead of overflow, and the START with no STOP 45 ns later was counted as busy. At the 1.53 ns
+loop period sixteen passages take about 25 ns, so the five-cycle timeout from the synchronized started
+fired before done, and the conversion ran past the next hit. The overflow flag is now synchronized like done
+and ends the conversion with the overflow flag, the timeout is seven reference cycles (up to 40 ns after
+START, against up to 37 ns for sixteen passages at the slow corner's 1.6 ns period), and the bench's START
+with no STOP comes 60 ns after the overflow hit.
+
+The dead time from START to arm follows the code: 26 ns at code 2 and 31 ns at code 6 (whole run at tt),
+about 45 ns at code 15 and for an overflow, and up to 55 ns for a timeout.
+
+### Pump offset search
+
+The static phase error search added the kit's cell library only when the netlist it was given held no
+inverter, so a netlist with an inverter but no nand gate failed. The search now takes the list of files
+to include. One search also stalled for over eight minutes at a skew 0.01 ps from the one before; it now
+stops once the net charge a cycle is below 0.025 fC, and rounds the skew to 10 fs.
+
+### Vernier core
+
+- Replica sizing by fingers: a loop cell built as six fingers of the DLL cell was faster than six cells,
+  because in this model fingers lower the drain capacitance per width. Only the starving devices and
+  floors are fingered; the switches are single wide devices.
+- The first arbiter, a NAND latch fed by pulse levels, handed the grant to the fast side when the slow pulse
+  fell. It now sets request latches on rising edges, and a pmos-filtered grant gives done only for a fast
+  request while the slow one is held.
+- The first pulse after a launch died in the second cell, which starts from rest. The launch now enters in
+  front of cell A behind a two-stage ring delay, so that it can be wider than the ring pulse.
+- The loop period ran away as the cells carried charge from one passage to the next. The edge detector's
+  window recovers slowly after each passage and holds off an early set.
+- The operating point failed at the slow corner with latches left undecided. The bench sets the latch
+  states with .nodeset.
+- With the new cell the ring delay was first cut to two fast stages for a shorter loop period. The first
+  pulse then died, because the 0.8 ns launch pulse left the cells 0.25 ns of low time before the first ring
+  edge. With a launch pulse near the ring pulse width (about 0.45 ns) the rings ran, but at a 1.2 ns period
+  the cells kept charge from one passage to the next and the period fell by 35 ps a passage until the pulse
+  died after seven passages. The ring delay is now two stages of about 170 ps, the period is 1.53 ns at tt
+  and stays within 1 ps over thirteen passages (vernier run at tt).
+- The vernier bench's long conversion was aimed at code 12, so done, which stops the run, came before the
+  twelfth crossing was complete. It now aims at code 13 or 14.
+
+## Run times
+
+Each run below was one ngspice process on one core, with a second run on the other core of the machine.
+The architecture's budgets are far exceeded, mostly because the delay cell has 24 transistors where the
+budget assumed 12, and because the fast edges of both DLLs keep the mean time step well under the cap.
+The overruns are on the pending list.
+
+| Bench | Corner | Run time | Budget |
+|---|---|---|---|
+| dll1_lock | tt | 10 to 11 min | 8 min |
+| dll2_lock | tt | 11.0 min | 8 min |
+| vernier | tt | 5.5 min | 2 min |
+| whole | tt | 47 min | 15 min |
+| typical | tt | 72 min | 20 min |
+| logic_cases | none | 3 s | |
+
+The slow and fast corners have not been timed in this form; the CI run records them.
+
+## Tuning range
+
+@TUNING@
