@@ -30,10 +30,11 @@ LOG_SLOPE = -5.0
 PARENTS = ("circuits/edge_detector.sp", "circuits/vernier_loop.sp", "circuits/vernier_core.sp")
 
 START_AT = 0.5e-9
+CROSSINGS = 15
 BISECTION_STEPS = 5
 BISECTION_HALF_WINDOW = 12 * PS
 TRIM_TOLERANCE = 0.25 * PS
-TRIM_ITERATIONS = 6
+TRIM_ITERATIONS = 10
 FINGERPRINT_TOLERANCE = 1e-6
 
 
@@ -199,9 +200,10 @@ class Bench:
                 f".param tf={tf:.6e}",
                 "vdd vdd 0 {vdd}", "vcore vddcore 0 {vdd}", f"vc1 vc1 0 {vc[0]:.6f}", f"vc2 vc2 0 {vc[1]:.6f}",
                 # starving pmos gates of the delay lines and of the seven other channels on each vbp
-                # (dll12: 15 cells of two 4u pmos, seven channels of 64u; dll11: 14 cells, seven channels of 208u)
-                "xload1 vdd vbp1 vdd vdd sg13_lv_pmos w=568u l=0.5u ng=1 as=193p ad=193p ps=1137u pd=1137u",
-                "xload2 vdd vbp2 vdd vdd sg13_lv_pmos w=1568u l=0.5u ng=1 as=533p ad=533p ps=3137u pd=3137u",
+                # (dll12: 15 cells of two 4u pmos, seven channels of 64u; dll11: 14 cells, seven channels of 208u),
+                # in 8 um fingers: as one device the load stops the operating point at the slow corner
+                "xload1 vdd vbp1 vdd vdd sg13_lv_pmos w=568u l=0.5u ng=71 as=193p ad=193p ps=1137u pd=1137u",
+                "xload2 vdd vbp2 vdd vdd sg13_lv_pmos w=1568u l=0.5u ng=196 as=533p ad=533p ps=3137u pd=3137u",
                 "xwire1 vbp1 0 cparasitic c=60f", "xwire2 vbp2 0 cparasitic c=60f",
                 "vclear clearsrc 0 pwl(0 {vdd} 0.2n {vdd} 0.23n 0)",
                 "varm armsrc 0 {vdd}",
@@ -290,11 +292,12 @@ def main():
 
     # a conversion that must pass every cycle up to code 12
     guess = float(np.mean(-np.diff(lag_short)))
-    # code 13 or 14, so that done, on which the run stops, comes after the twelfth crossing
-    top_tf = max(TAU1 + NOMINAL_LSB / 2, first_gain + 12.5 * guess)
-    top = bench.conversion(bias, top_tf, short["slow"][0] + 14.5 * period, "conversion_top")
+    # code 16 or 17, so that fifteen crossings cover the phase step also where mismatch makes the LSB small,
+    # and done, on which the run stops, comes after the last of them
+    top_tf = first_gain + 15.5 * guess
+    top = bench.conversion(bias, top_tf, short["slow"][0] + 17.5 * period, "conversion_top")
     bench.check_fingerprint(top, reference, "conversion_top")
-    lag_top = bench.lags(top, 12)
+    lag_top = bench.lags(top, CROSSINGS)
     steps = np.concatenate((-np.diff(lag_top), -np.diff(lag_short)))
     lsb = float(np.mean(steps))
     print(f"top_tf_ps = {top_tf / PS:.1f}")

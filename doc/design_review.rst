@@ -99,8 +99,8 @@ simulated; the logic cases bench now runs each of them.
        count 13 throws away the top of every phase step.
      - serious
      - Overflow at count 16 (the last stage's QN), so codes 1 to 15 are valid. Because sixteen passages
-       take up to 37 ns at the 1.53 to 1.6 ns loop period, the overflow ends the conversion as done does and
-       the timeout is seven reference cycles.
+       take up to 41 ns at the 1.53 to 1.84 ns loop period, the overflow ends the conversion as done does and
+       the timeout is eight reference cycles.
      - Logic cases bench, codes_to_fifteen row: counts 13, 14 and 15 give valid codes and a sixteenth cycle gives overflow. A planted fault that clocks the overflow flop at count 13 fails it.
    * - R13
      - A STOP whose START was ignored while arm was low launches the fast loop alone; no done and no timeout

@@ -18,10 +18,10 @@ module conversion_ctrl (
 );
 
   localparam int LockCycles = 128;
-  // Sixteen passages at the 1.6 ns loop period of the slow corner, launch and
-  // synchronizer included, take up to 37 ns from START; the timeout must come later.
-  localparam logic [2:0] TimeoutCycles = 3'd7;
-  localparam logic [2:0] ClearCycles = 3'd2;
+  // Sixteen passages at the 1.84 ns loop period of the slow corner, launch and
+  // synchronizer included, take up to 41 ns from START; the timeout must come later.
+  localparam logic [3:0] TimeoutCycles = 4'd8;
+  localparam logic [3:0] ClearCycles = 4'd2;
 
   typedef enum logic [1:0] {LOCK, IDLE, CONVERT, FLUSH} state_t;
 
@@ -34,7 +34,7 @@ module conversion_ctrl (
   logic       started_sync, done_sync, orphan_sync, overflow_sync, extra_sync;
   logic       extra_start, extra_ack, extra_reset_n, busy_window;
   logic       enable, enable_latched, gclk;
-  logic [2:0] timer;
+  logic [3:0] timer;
 
   // reset release
   always_ff @(posedge clk or negedge rstn)
@@ -119,7 +119,7 @@ module conversion_ctrl (
         IDLE, CONVERT:
           // an overflow ends the conversion as done does, so that a long Tf never
           // reaches the timeout, which is kept for a START with no STOP
-          if (orphan_sync || done_sync || overflow_sync || (state == CONVERT && timer == TimeoutCycles - 3'd1)) begin
+          if (orphan_sync || done_sync || overflow_sync || (state == CONVERT && timer == TimeoutCycles - 4'd1)) begin
             state <= FLUSH;
             arm   <= 1'b0;
             clear <= 1'b1;
@@ -133,14 +133,14 @@ module conversion_ctrl (
             end else
               timeout_flag <= 1'b1;
           end else if (state == CONVERT)
-            timer <= timer + 3'd1;
+            timer <= timer + 4'd1;
           else if (started_sync) begin
             state <= CONVERT;
             timer <= '0;
           end
 
         FLUSH:
-          if (timer == ClearCycles - 3'd1) begin
+          if (timer == ClearCycles - 4'd1) begin
             state         <= IDLE;
             arm           <= 1'b1;
             clear         <= 1'b0;
@@ -149,7 +149,7 @@ module conversion_ctrl (
             timeout_flag  <= 1'b0;
             orphan_flag   <= 1'b0;
           end else
-            timer <= timer + 3'd1;
+            timer <= timer + 4'd1;
 
         default:
           state <= LOCK;

@@ -60,10 +60,10 @@ layout yet) at the named corner. Rows not yet met are listed in `signoff/pending
 
 The logic runs in the benches through d_cosim and Verilator (`rtl/garvi_logic.sv` is the wrapper with one
 input and one output vector). Codes 1 to 15 are valid. A sixteenth passage raises overflow and ends the
-conversion, a conversion that sees no done within seven reference cycles of the synchronized started raises
+conversion, a conversion that sees no done within eight reference cycles of the synchronized started raises
 timeout, and a fast ring launched without a slow one (a STOP whose START was lost) raises orphan. None of
 these raises VALID, and each re-arms the channel. The dead time from START to arm is 26 to 45 ns for a valid
-code and up to 55 ns after a timeout.
+code and up to 60 ns after a timeout.
 
 ## Running
 

@@ -65,12 +65,12 @@ The first typical run at tt judged every code and the busy case right, but the h
 timeout instead of overflow, and the START with no STOP 45 ns later was counted as busy. At the 1.53 ns
 loop period sixteen passages take about 25 ns, so the five-cycle timeout from the synchronized started
 fired before done, and the conversion ran past the next hit. The overflow flag is now synchronized like done
-and ends the conversion with the overflow flag, the timeout is seven reference cycles (up to 40 ns after
-START, against up to 37 ns for sixteen passages at the slow corner's 1.6 ns period), and the bench's START
-with no STOP comes 60 ns after the overflow hit.
+and ends the conversion with the overflow flag, the timeout is eight reference cycles (at least 45 ns after
+START, against up to 41 ns for sixteen passages and the synchronizer at the slow corner's 1.84 ns period),
+and the bench's START with no STOP comes 60 ns after the overflow hit.
 
 The dead time from START to arm follows the code: 26 ns at code 2 and 31 ns at code 6 (whole run at tt),
-about 45 ns at code 15 and for an overflow, and up to 55 ns for a timeout.
+about 45 ns at code 15 and for an overflow at tt, and up to 60 ns for a timeout.
 
 ### Pump offset search
 
@@ -122,4 +122,25 @@ The slow and fast corners have not been timed in this form; the CI run records t
 
 ## Tuning range
 
-@TUNING@
+The vernier bench's trim sets vc of each delay line so that its delay is one period plus its pump's static
+phase error, so the vc it finds is the control voltage at lock. The architecture budgets vc at lock between
+0.35 V and VDD − 0.35 V at every corner.
+
+| Corner | vc1 (12 cells) | vc2 (11 cells) | Within budget | Run |
+|---|---|---|---|---|
+| tt, 1.20 V, 27 C | 0.595 V | 0.573 V | yes | vernier at tt |
+| ss, 1.08 V, −20 C | 0.760 V | 0.698 V | no, vc1 is 30 mV over 0.73 V | vernier at ss, signoff run |
+| ss, 1.08 V, 85 C | 0.884 V, not settled | 0.759 V | no | vernier at ss with --at temp=85 |
+| ff, 1.32 V, 85 C | 0.537 V | 0.516 V | yes | vernier at ff, signoff run |
+| ff, 1.32 V, −20 C | 0.520 V | 0.504 V | yes | vernier at ff with --at temp=−20 |
+
+The cell is too slow at the slow corner once it carries its real loads (tap inverter, keepers, wiring): the
+first characterisation, on a light three-cell chain, gave 322 ps at VDD − 0.35 V, while the loaded line
+needs more than 0.73 V for 417 ps. The starving devices must be made wider, with the loop cells, the
+channel loads and vc_bias after them; this is on the pending list. At ss and 85 C the trim had not settled
+after six steps (delays 5.044 and 5.033 ns), and the bench now allows ten.
+
+At ff and −20 C the core produced no edge at either ring output, although the first stage of cell A in both
+rings switched. The likely cause, not yet confirmed, is the launch pulse, whose width is set by a fixed RC (a
+long nmos on a 3.6 um capacitor, about 0.45 ns at tt) and not by the cell delay, so that the first pulse
+dies in the rings. The launch width should follow τ2 as the ring pulse does; this is on the pending list.
