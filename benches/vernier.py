@@ -31,6 +31,7 @@ PARENTS = ("circuits/edge_detector.sp", "circuits/vernier_loop.sp", "circuits/ve
 
 START_AT = 0.5e-9
 CROSSINGS = 15
+MOST_CROSSINGS = 40
 BISECTION_STEPS = 5
 BISECTION_HALF_WINDOW = 12 * PS
 TRIM_TOLERANCE = 0.25 * PS
@@ -292,12 +293,15 @@ def main():
 
     # a conversion that must pass every cycle up to code 12
     guess = float(np.mean(-np.diff(lag_short)))
-    # code 16 or 17, so that fifteen crossings cover the phase step also where mismatch makes the LSB small,
-    # and done, on which the run stops, comes after the last of them
-    top_tf = first_gain + 15.5 * guess
-    top = bench.conversion(bias, top_tf, short["slow"][0] + 17.5 * period, "conversion_top")
+    # enough crossings to cover the phase step also where mismatch or a fault makes the LSB small, and done,
+    # on which the run stops, after the last of them
+    if not guess > TAU1 / MOST_CROSSINGS:
+        raise BenchError(f"the fast edge gains {guess / PS:.2f} ps a passage, too little to cover the phase step")
+    crossings_needed = max(CROSSINGS, int(np.ceil(TAU1 / guess)) + 2)
+    top_tf = first_gain + (crossings_needed + 0.5) * guess
+    top = bench.conversion(bias, top_tf, short["slow"][0] + (crossings_needed + 2.5) * period, "conversion_top")
     bench.check_fingerprint(top, reference, "conversion_top")
-    lag_top = bench.lags(top, CROSSINGS)
+    lag_top = bench.lags(top, crossings_needed)
     steps = np.concatenate((-np.diff(lag_top), -np.diff(lag_short)))
     lsb = float(np.mean(steps))
     print(f"top_tf_ps = {top_tf / PS:.1f}")

@@ -118,7 +118,8 @@ The overruns are on the pending list.
 | typical | tt | 72 min | 20 min |
 | logic_cases | none | 3 s | |
 
-The slow and fast corners have not been timed in this form; the CI run records them.
+With nine or ten runs sharing the eight cores of the machine, as in the signoff run, the vernier bench took
+10.3 min at tt, 10.2 min at ss and 7.9 min at ff, and a lock bench about 15 min.
 
 ## Tuning range
 
