@@ -48,7 +48,7 @@ xcwout lout vss cparasitic c=2f
 * loop
 xpfd lin ph11 rstn up upb dn dnb vdd vss pfd
 xcp up upb dn dnb vc vdd vss charge_pump
-xcf vc vss cap_cmim w=60u l=60u $ 5.4 pF, with about 4 pF of starving gates a loop gain near 0.06 a cycle, slow against the 20 ns lag of vbp
+xcf vc vss cap_cmim w=60u l=60u $ 5.4 pF, with the eight channels' starving gates a loop gain slow against the lag of vbp (about 20 ns)
 xbias vc vbp vdd vss vc_bias
 xbias2 vc vbp vdd vss vc_bias $ a second bias doubles the current into vbp, which carries the eight channels' largest pmos load
 xmpre vc rstn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ holds vc at vdd (shortest delay) in reset, wide enough to charge the loop capacitance during the supply ramp

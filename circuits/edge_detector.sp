@@ -6,7 +6,7 @@
 * the window recovers slowly after each passage and so holds off a set that comes early, which keeps the
 * loop period from running away as the cells carry charge over from one passage to the next
 xwindow inlate in vdd vss sg13g2_inv_1
-xcwindow inlate vss cap_cmim w=4.5u l=4.5u $ about 110 ps window and 280 ps recovery, inside the low time of the ring pulse
+xcwindow inlate vss cap_cmim w=4.5u l=4.5u $ smaller than the first 6 um, so that the window recovers within the low time of the ring pulse
 xarmed armedn en inlate qb vdd vss sg13g2_nand3_1
 xarmedp armed armedn vdd vss sg13g2_inv_1
 xset setn in armed vdd vss sg13g2_nand2_2

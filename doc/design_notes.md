@@ -37,10 +37,16 @@ and came back over some 15 cycles. Its pmos bias lags vc, because the diode in v
 pmos gates of eight channels (about 9 pF), and the loop ran ahead of it. Cutting the pump current by four
 (the replica nmos is now 0.5/2 um), with both loop capacitors at 1.4 pF and vc_bias halved to save power, left
 an overshoot of 180 ps, because the halved bias doubled the lag. DLL-2 now has two vc_bias instances in
-parallel and a 5.4 pF loop capacitor, so its loop gain is near 0.06 a cycle against a lag of about 20 ns,
-and its delay approaches the lock from below without overshoot (dll2_lock run at tt).
-DLL-1, with the halved vc_bias and a 1.4 pF loop capacitor, then overshot by 225 ps at tt (dll1_lock run),
-through the same lag on its smaller load, so its loop capacitor was also made 5.4 pF.
+parallel (a lag of about 20 ns) and a 5.4 pF loop capacitor for a lower loop gain, and its delay approaches
+the lock from below, locking in 313 ns with 0.1 ps of overshoot (dll2_lock run at tt). DLL-1, with the halved
+vc_bias and a 1.4 pF loop capacitor, then overshot by 225 ps at tt through the same lag on its smaller load.
+With a 5.4 pF loop capacitor it locks in 228 ns with 0.2 ps of overshoot (dll1_lock run at tt).
+
+At ss and ff neither DLL settles within 15 ps of one period in the 600 ns run (signoff run): DLL-1 ends at
++62.5 ps (ss) and −28.6 ps (ff), DLL-2 at −6.2 ps (ss, still moving) and −32.6 ps (ff). The pump search of
+the vernier bench puts the static phase error at ss near +35 ps and at ff near −35 ps for both, so the
+offset of the low-current pump, centred at tt with the detector's trim load, moves with the corner. It is
+on the pending list.
 
 ### Static phase error grew with the smaller pump
 
