@@ -37,7 +37,7 @@ Every figure below is from a `signoff sim` run of the named bench on the transis
 layout yet) at the named corner, on the present design, except the ff vernier figures and the mismatch
 samples, which come from the signoff run of the previous version of the vernier bench (twelve crossings in
 place of fifteen), and the whole run, which had the DLL-1 loop capacitor at 1.4 pF and a smaller detector
-trim load (neither draws supply current). The lock benches at ss and ff and the whole bench at ss come from
+trim load (neither draws supply current). The lock benches at ss and ff and the whole bench at ss and ff come from
 the signoff run of the previous version, whose timeout was seven reference cycles where it is now eight.
 Rows not yet met are listed in `signoff/pending` with their best figure.
 
@@ -50,7 +50,7 @@ Rows not yet met are listed in `signoff/pending` with their best figure.
 | dll2_lock, dll2_phase_error, dll2_stability | dll2_lock at tt | 312.9 ns, 1.24 ps, 0.10 ps | 1000 ns, 15 ps, 15 ps |
 | dll1_lock, dll2_lock | lock benches at ss, ff | not met: no lock found, final delay off one period by +62.5 and −28.6 ps (DLL-1), −6.2 and −32.6 ps (DLL-2) | 15 ps band |
 | static phase error (pump search) | vernier at ss, ff | DLL-1 +37.8, −31.7 ps; DLL-2 +33.2, −37.5 ps | 15 ps |
-| function | whole at tt, ss | 0 code errors at each (fitted LSB 37.65 and 37.55 ps) | 0 |
+| function | whole at tt, ss, ff | 0 code errors at each (fitted LSB 37.65, 37.55 and 37.60 ps) | 0 |
 | power | whole at tt (at ss, 0.865 mW) | 0.957 mW | 1.0 mW |
 | function_sweep | typical at tt | 0 hits off their expected outcome (fitted LSB 37.46 ps), with the seven-cycle timeout | 0 |
 | codes_to_fifteen, orphan_stop | logic_cases | 0, 0 | 0 |
