@@ -34,16 +34,15 @@ channels, so that the LSB follows the reference over process, supply and tempera
 ## Results
 
 Every figure below is from a `signoff sim` run of the named bench on the transistor netlists (schematic, no
-layout yet) at the named corner, on the present design, except the ff vernier figures and the mismatch
-samples, which come from the signoff run of the previous version of the vernier bench (twelve crossings in
-place of fifteen), and the whole run, which had the DLL-1 loop capacitor at 1.4 pF and a smaller detector
+layout yet) at the named corner, on the present design, except the mismatch samples, which come from the signoff
+run of the previous version of the vernier bench (twelve crossings in place of fifteen), and the whole run, which had the DLL-1 loop capacitor at 1.4 pF and a smaller detector
 trim load (neither draws supply current). The lock benches at ss and ff and the whole bench at ss and ff come from
 the signoff run of the previous version, whose timeout was seven reference cycles where it is now eight.
 Rows not yet met are listed in `signoff/pending` with their best figure.
 
 | Row | Bench, corner | Figure | Limit |
 |---|---|---|---|
-| lsb_mean | vernier at tt, ss, ff | 38.11, 41.31, 38.34 ps | 32 to 44 ps |
+| lsb_mean | vernier at tt, ss, ff | 38.11, 41.31, 38.32 ps | 32 to 44 ps |
 | dnl | vernier at tt, ss, ff | 0.070, 0.594, 0.121 LSB | 0.5 LSB |
 | lsb_sigma | vernier, 20 mismatch samples at tt | not met: σ/mean 0.24 (LSB 26.7 to 62.7 ps) | σ/mean 0.15 |
 | dll1_lock, dll1_phase_error, dll1_stability | dll1_lock at tt | 227.8 ns, 3.14 ps, 0.23 ps | 1000 ns, 15 ps, 15 ps |
@@ -52,7 +51,7 @@ Rows not yet met are listed in `signoff/pending` with their best figure.
 | static phase error (pump search) | vernier at ss, ff | DLL-1 +37.8, −31.7 ps; DLL-2 +33.2, −37.5 ps | 15 ps |
 | function | whole at tt, ss, ff | 0 code errors at each (fitted LSB 37.65, 37.55 and 37.60 ps) | 0 |
 | power | whole at tt (at ss, 0.865 mW) | 0.957 mW | 1.0 mW |
-| function_sweep | typical at tt | 0 hits off their expected outcome (fitted LSB 37.46 ps), with the seven-cycle timeout | 0 |
+| function_sweep | typical at tt | 0 hits off their expected outcome (fitted LSB 37.46 ps), with the seven-cycle timeout, in a run of its own and in the signoff run | 0 |
 | codes_to_fifteen, orphan_stop | logic_cases | 0, 0 | 0 |
 
 ## Blocks

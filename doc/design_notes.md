@@ -125,7 +125,9 @@ The overruns are on the pending list.
 | logic_cases | none | 3 s | |
 
 With nine or ten runs sharing the eight cores of the machine, as in the signoff run, the vernier bench took
-10.3 min at tt, 10.2 min at ss and 7.9 min at ff, and a lock bench about 15 min.
+10.3 min at tt, 10.2 min at ss and 7.9 min at ff, and a lock bench about 15 min. The whole signoff run of
+an earlier version of this design (`.ci/run` on a clean clone, eight cores) took 108 minutes and 432
+core-minutes, against the architecture's 200 core-minutes, and typical alone ran for about 80 minutes.
 
 ## Tuning range
 
