@@ -105,6 +105,11 @@ stops once the net charge a cycle is below 0.025 fC, and rounds the skew to 10 f
   the cells kept charge from one passage to the next and the period fell by 35 ps a passage until the pulse
   died after seven passages. The ring delay is now two stages of about 170 ps, the period is 1.53 ns at tt
   and stays within 1 ps over thirteen passages (vernier run at tt).
+- In the signoff run the vernier bench failed at ss on the operating point of the core deck, at the node
+  of the pmos bias. The bench's stand-in for the other channels' starving gates was one device 568 um wide;
+  drawn as 8 um fingers it converges. The same run lost six of twenty mismatch samples whose LSB was too
+  small for twelve crossings to cover the phase step; the long conversion now runs as many crossings as the
+  first LSB estimate needs, fifteen at least.
 - The vernier bench's long conversion was aimed at code 12, so done, which stops the run, came before the
   twelfth crossing was complete. It now aims at code 13 or 14.
 
