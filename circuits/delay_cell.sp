@@ -9,7 +9,7 @@ xmps1 p1 vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 xmpf1 p1 vss vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ floor, a few percent of the current at lock, keeps the cell alive at vc below VT
 xmp1 mid in p1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, twice the nmos switch
 xmn1 mid in n1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, its pair sets the node load
-xmns1 n1 vc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ starving nmos, locks at vc 0.48 to 0.63 V over the corners
+xmns1 n1 vc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ starving nmos, locks at vc 0.54 (ff) to 0.76 V (ss) in the lines with their loads
 xmnf1 n1 vdd vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ floor, as xmpf1
 xms1p y1 mid vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small sense inverter, light load on mid
 xms1n y1 mid vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -1,6 +1,6 @@
 * vernier loop replica of delay_cell, every device eight times as wide
-* eight times brings the LSB sigma under mismatch to an estimated 8 %, at half the core power of the 17 um2
-* nmos that design review R4 asks for; the lsb_sigma row judges the choice
+* eight times was chosen for half the core power of the 17 um2 nmos that design review R4 asks for; the
+* 20-sample lsb_sigma run gave a sigma/mean of 0.24, so the rings do not yet match well enough
 * starving devices and floors are eight fingers of the delay_cell devices, so their current is eight times
 * at any bias and corner; switches and keepers stay single devices, because fingers lower the drain
 * capacitance per width in this model and the node load must scale with the current

@@ -6,7 +6,7 @@ xir1 refn ref vdd vss sg13g2_inv_1
 xir2 refs refn vdd vss sg13g2_inv_1
 xif1 fbn fb vdd vss sg13g2_inv_1
 xif2 fbs fbn vdd vss sg13g2_inv_1
-xmtr vss refn vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u $ delays ref by about 18 ps, which pulls the static phase error of the low-current pump towards zero
+xmtr vss refn vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u $ trim load on ref, sized so that the static phase error of the low-current pump at tt is within 6 ps
 
 * up flop, set by ref
 xmu1 au1 rstu vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -14,7 +14,7 @@ xst started setn startedb vdd vss sg13g2_nand2_1
 xsb startedb started clearn vdd vss sg13g2_nand2_1
 
 * launch pulse on the rising edge of started, long enough to cross both cells from rest
-xnlaunch startedlate started vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ launch pulse about as wide as the ring pulse, so that the cells have tau2 of low time before the first ring edge
+xnlaunch startedlate started vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ launch pulse near the ring pulse width, so that the cells have low time before the first ring edge
 xplaunch startedlate started vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xclaunch startedlate vss cap_cmim w=3.6u l=3.6u
 xlaunch launchn started startedlate vdd vss sg13g2_nand2_1
@@ -27,7 +27,7 @@ xed m run edge vcw vbpw vdd vss edge_detector
 * ring delay, so that the cells rest between passages: at a 1.2 ns period the cells kept charge from one
 * passage to the next and the period fell by 35 ps a passage until the pulse died
 * the launch enters behind it, so that the first pulse, which finds the cells at rest, can be wider than the ring pulse
-xnd1 d1 edge vss vss sg13_lv_nmos w=1u l=0.8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 100 ps a stage for a loop period near 1.4 ns
+xnd1 d1 edge vss vss sg13_lv_nmos w=1u l=0.8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 170 ps a stage at tt, for a loop period of 1.53 ns
 xpd1 d1 edge vdd vdd sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnd2 d2 d1 vss vss sg13_lv_nmos w=1u l=0.8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpd2 d2 d1 vdd vdd sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
