@@ -37,7 +37,7 @@ xwf fb 0 cparasitic c=2f
 xpfd ref fb rstn up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb vc vdd 0 charge_pump
 
-.options reltol=1e-4 chgtol=1e-17
+.options chgtol=1e-17
 .control
 tran 2p {stop} 0 10p
 meas tran charge integ i(vvc) from={start} to={stop}
@@ -79,13 +79,14 @@ def _charge(workdir, includes, cells, vc, skew, index):
         raise OffsetError(f"{name}: no charge measured, see {workdir / (name + '.log')}") from None
 
 
-def static_phase_error(workdir, includes, cells, vc):
-    """Delay-line delay at lock less one period, in seconds, for the given control voltage.
+def static_phase_error(workdir, includes, cells, vc, guess=None):
+    """Delay-line delay at lock less one period, in seconds, and the slope of net charge against skew.
 
     includes are the files that define the models, the blocks and every kit cell that the deck uses.
 
     The feedback edge lags the reference edge by the returned time when the net charge into vc is
-    zero. Both lines use the same detector and pump, so cells (12 or 11) only names the decks.
+    zero. Both lines use the same detector and pump, so cells (12 or 11) only names the decks. guess is
+    the (skew, slope) found on the other line, from which the search starts.
     """
     if cells not in (11, 12):
         raise OffsetError(f"a line holds 11 or 12 cells, not {cells}")
@@ -93,10 +94,19 @@ def static_phase_error(workdir, includes, cells, vc):
     workdir.mkdir(parents=True, exist_ok=True)
 
     # secant search on the skew of fb behind ref
-    skews = [0.0, 10e-12]
-    charges = [_charge(workdir, includes, cells, vc, skew, index) for index, skew in enumerate(skews)]
-    for index in range(2, 8):
-        slope = (charges[-1] - charges[-2]) / (skews[-1] - skews[-2])
+    if guess is None:
+        skews = [0.0, 10e-12]
+        charges = [_charge(workdir, includes, cells, vc, skew, index) for index, skew in enumerate(skews)]
+    else:
+        skews = [round(guess[0], 14)]
+        charges = [_charge(workdir, includes, cells, vc, skews[0], 0)]
+        if abs(charges[0]) < CHARGE_TOLERANCE:
+            return skews[0], guess[1]
+    for index in range(len(skews), 8):
+        if len(skews) == 1:
+            slope = guess[1]
+        else:
+            slope = (charges[-1] - charges[-2]) / (skews[-1] - skews[-2])
         if slope <= 0:
             raise OffsetError(f"net charge does not rise with the skew (slope {slope:.3g} C/s)")
         skew = skews[-1] - charges[-1] / slope
@@ -105,6 +115,5 @@ def static_phase_error(workdir, includes, cells, vc):
         skews.append(round(skew, 14))
         charges.append(_charge(workdir, includes, cells, vc, skews[-1], index))
         if abs(charges[-1]) < CHARGE_TOLERANCE or abs(skews[-1] - skews[-2]) < 0.5e-12:
-            return skews[-1]
+            return skews[-1], slope
     raise OffsetError("the search on the skew did not converge")
-

@@ -92,7 +92,7 @@ class Bench:
         lines = [f".include {self.header}", f".include {self.netlist}", f".include {self.kit_cells}"]
         if parents:
             lines += [f".include {os.path.join(self.root, name)}" for name in PARENTS]
-        return lines + [".option reltol=1e-4 method=gear"]
+        return lines + [".option method=gear"]
 
     def run(self, name, lines):
         deck = os.path.join(self.work, name + ".sp")
@@ -173,9 +173,11 @@ class Bench:
                 reach = vc + (np.log(target) - np.log(delays)) / local
                 if np.any(reach > self.vdd):
                     raise BenchError(f"a line cannot reach one period below vc = vdd: {delays / PS} ps at vc {vc}")
+                includes = [self.header, self.netlist, self.kit_cells]
                 try:
-                    errors = np.array([static_phase_error(self.work, [self.header, self.netlist, self.kit_cells], cells, v)
-                                       for cells, v in ((12, vc[0]), (11, vc[1]))])
+                    first = static_phase_error(self.work, includes, 12, vc[0])
+                    second = static_phase_error(self.work, includes, 11, vc[1], guess=first)
+                    errors = np.array([first[0], second[0]])
                 except Exception as error:
                     raise BenchError(f"static phase error: {error}") from None
                 if not np.all(np.isfinite(errors)):

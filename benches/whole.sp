@@ -24,6 +24,8 @@ xstopbuf stop stop_in vddb 0 sg13g2_buf_1
 * KLU is the faster solver at this size; no .noise runs here
 .options method=gear klu
 .control
+* ngspice cuts trtol to 1 for the logic's bridges, so its default of 7 is set back (the 20 ps cap bounds the step)
+set xtrtol=7
 save v(vdd) i(vsupply) v(start) v(stop) v(o_arm) v(o_valid) v(o_overflow) v(o_timeout) v(o_orphan)
 + v(o_busy0) v(o_busy1) v(o_busy2) v(o_code0) v(o_code1) v(o_code2) v(o_code3) v(o_code4) v(o_code5) v(o_code6) v(o_code7)
 tran 20p 990n 0 20p
