@@ -12,7 +12,8 @@ from garvi.waves import crossings, read_wrdata  # noqa: E402
 # expected outcome of each hit, in order of its START
 SCHEDULES = {
     "whole": ["code"] * 3,
-    "typical": ["locked"] + ["code"] * 12 + ["busy", "overflow", "timeout"],
+    "typical": ["code"] * 12,
+    "bad_inputs": ["locked", "code", "busy", "overflow", "timeout"],
 }
 
 # a START this close after another belongs to the same hit

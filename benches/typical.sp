@@ -1,9 +1,8 @@
-* whole interpolator at typical: one phase step swept, then the bad inputs
+* whole interpolator at typical: one phase step swept
 .include frame.sp
 
 .param vdd=1.2
 .param trise=50p width=0.5n
-.param tl=300n tfl=200p
 .param t1=705n tf1=5p
 .param t2=750n tf2=40p
 .param t3=795n tf3=75p
@@ -16,15 +15,9 @@
 .param t10=1110n tf10=360p
 .param t11=1155n tf11=390p
 .param t12=1200n tf12=410p
-.param tb=1245n tfb=200p tagain=1n
-.param tover=1290n tfover=650p
-* an overflow conversion runs sixteen passages, so the next hit comes 60 ns later
-.param tn=1350n
 
-* hits: lock wait, twelve across the step, a second hit 1 ns after a first,
-* Tf beyond the counter, and START with no STOP
+* hits: twelve across the step once the lock wait is over
 vstart start_source 0 pwl(0 0
-+ {tl} 0 {tl+trise} {vdd} {tl+width} {vdd} {tl+width+trise} 0
 + {t1} 0 {t1+trise} {vdd} {t1+width} {vdd} {t1+width+trise} 0
 + {t2} 0 {t2+trise} {vdd} {t2+width} {vdd} {t2+width+trise} 0
 + {t3} 0 {t3+trise} {vdd} {t3+width} {vdd} {t3+width+trise} 0
@@ -36,16 +29,11 @@ vstart start_source 0 pwl(0 0
 + {t9} 0 {t9+trise} {vdd} {t9+width} {vdd} {t9+width+trise} 0
 + {t10} 0 {t10+trise} {vdd} {t10+width} {vdd} {t10+width+trise} 0
 + {t11} 0 {t11+trise} {vdd} {t11+width} {vdd} {t11+width+trise} 0
-+ {t12} 0 {t12+trise} {vdd} {t12+width} {vdd} {t12+width+trise} 0
-+ {tb} 0 {tb+trise} {vdd} {tb+width} {vdd} {tb+width+trise} 0
-+ {tb+tagain} 0 {tb+tagain+trise} {vdd} {tb+tagain+width} {vdd} {tb+tagain+width+trise} 0
-+ {tover} 0 {tover+trise} {vdd} {tover+width} {vdd} {tover+width+trise} 0
-+ {tn} 0 {tn+trise} {vdd} {tn+width} {vdd} {tn+width+trise} 0)
++ {t12} 0 {t12+trise} {vdd} {t12+width} {vdd} {t12+width+trise} 0)
 rstart start_source start_in 100
 xstartbuf start start_in vddb 0 sg13g2_buf_1
 
 vstop stop_source 0 pwl(0 0
-+ {tl+tfl} 0 {tl+tfl+trise} {vdd} {tl+tfl+width} {vdd} {tl+tfl+width+trise} 0
 + {t1+tf1} 0 {t1+tf1+trise} {vdd} {t1+tf1+width} {vdd} {t1+tf1+width+trise} 0
 + {t2+tf2} 0 {t2+tf2+trise} {vdd} {t2+tf2+width} {vdd} {t2+tf2+width+trise} 0
 + {t3+tf3} 0 {t3+tf3+trise} {vdd} {t3+tf3+width} {vdd} {t3+tf3+width+trise} 0
@@ -57,21 +45,19 @@ vstop stop_source 0 pwl(0 0
 + {t9+tf9} 0 {t9+tf9+trise} {vdd} {t9+tf9+width} {vdd} {t9+tf9+width+trise} 0
 + {t10+tf10} 0 {t10+tf10+trise} {vdd} {t10+tf10+width} {vdd} {t10+tf10+width+trise} 0
 + {t11+tf11} 0 {t11+tf11+trise} {vdd} {t11+tf11+width} {vdd} {t11+tf11+width+trise} 0
-+ {t12+tf12} 0 {t12+tf12+trise} {vdd} {t12+tf12+width} {vdd} {t12+tf12+width+trise} 0
-+ {tb+tfb} 0 {tb+tfb+trise} {vdd} {tb+tfb+width} {vdd} {tb+tfb+width+trise} 0
-+ {tb+tagain+tfb} 0 {tb+tagain+tfb+trise} {vdd} {tb+tagain+tfb+width} {vdd} {tb+tagain+tfb+width+trise} 0
-+ {tover+tfover} 0 {tover+tfover+trise} {vdd} {tover+tfover+width} {vdd} {tover+tfover+width+trise} 0)
++ {t12+tf12} 0 {t12+tf12+trise} {vdd} {t12+tf12+width} {vdd} {t12+tf12+width+trise} 0)
 rstop stop_source stop_in 100
 xstopbuf stop stop_in vddb 0 sg13g2_buf_1
 
-* KLU is the faster solver at this size; no .noise runs here
-.options method=gear klu
+* KLU is the faster solver at this size (no .noise runs here), and codes judged to one LSB allow
+* twice the default reltol
+.options method=gear klu reltol=2e-3
 .control
 * ngspice cuts trtol to 1 for the logic's bridges, so its default of 7 is set back (the 20 ps cap bounds the step)
 set xtrtol=7
 save v(start) v(stop) v(o_arm) v(o_valid) v(o_overflow) v(o_timeout) v(o_orphan)
 + v(o_busy0) v(o_busy1) v(o_busy2) v(o_code0) v(o_code1) v(o_code2) v(o_code3) v(o_code4) v(o_code5) v(o_code6) v(o_code7)
-tran 20p 1430n 0 20p
+tran 20p 1260n 0 20p
 wrdata hits.txt v(start) v(stop)
 wrdata logic.txt v(o_arm) v(o_valid) v(o_overflow) v(o_timeout) v(o_orphan) v(o_busy0) v(o_busy1) v(o_busy2)
 + v(o_code0) v(o_code1) v(o_code2) v(o_code3) v(o_code4) v(o_code5) v(o_code6) v(o_code7)

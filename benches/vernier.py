@@ -313,6 +313,13 @@ def main():
     print(f"decrement_max_ps = {np.max(steps) / PS:.3f}")
     print(f"core_lsb_ps = {lsb / PS:.3f}")
 
+    # a mismatch sample is judged on its LSB alone, so the threshold and the code density are found at the
+    # corners only
+    if os.environ.get("SIGNOFF_SEED"):
+        print(f"decks = {bench.decks}")
+        print(f"run_s = {time.monotonic() - bench.started:.1f}")
+        return
+
     # arbiter threshold by bisection of the boundary between codes 1 and 2
     low, high = first_gain - BISECTION_HALF_WINDOW, first_gain + BISECTION_HALF_WINDOW
     outcomes = set()

@@ -21,8 +21,9 @@ vstop stop_source 0 pwl(0 0
 rstop stop_source stop_in 100
 xstopbuf stop stop_in vddb 0 sg13g2_buf_1
 
-* KLU is the faster solver at this size; no .noise runs here
-.options method=gear klu
+* KLU is the faster solver at this size (no .noise runs here), and codes judged to one LSB allow
+* twice the default reltol
+.options method=gear klu reltol=2e-3
 .control
 * ngspice cuts trtol to 1 for the logic's bridges, so its default of 7 is set back (the 20 ps cap bounds the step)
 set xtrtol=7
