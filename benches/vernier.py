@@ -30,7 +30,7 @@ LOG_SLOPE = -5.0
 PARENTS = ("circuits/edge_detector.sp", "circuits/vernier_loop.sp", "circuits/vernier_core.sp")
 
 START_AT = 0.5e-9
-CROSSINGS = 15
+CROSSINGS = 13
 MOST_CROSSINGS = 40
 BISECTION_STEPS = 5
 BISECTION_HALF_WINDOW = 12 * PS
@@ -56,6 +56,7 @@ class Bench:
         except (KeyError, ValueError) as error:
             raise BenchError(f"signoff environment incomplete: {error}") from None
         self.root = os.getcwd()
+        self.sample = bool(os.environ.get("SIGNOFF_SEED"))
         self.decks = 0
         self.started = time.monotonic()
         self.write_spiceinit()
@@ -173,13 +174,19 @@ class Bench:
                 reach = vc + (np.log(target) - np.log(delays)) / local
                 if np.any(reach > self.vdd):
                     raise BenchError(f"a line cannot reach one period below vc = vdd: {delays / PS} ps at vc {vc}")
-                includes = [self.header, self.netlist, self.kit_cells]
-                try:
-                    first = static_phase_error(self.work, includes, 12, vc[0])
-                    second = static_phase_error(self.work, includes, 11, vc[1], guess=first)
-                    errors = np.array([first[0], second[0]])
-                except Exception as error:
-                    raise BenchError(f"static phase error: {error}") from None
+                # a mismatch sample trims to one period, because the pump's static phase error of a few ps
+                # moves its LSB by about 0.5 ps against a spread of about 10 ps, and the search takes a third
+                # of the run
+                if self.sample:
+                    errors = np.zeros(2)
+                else:
+                    includes = [self.header, self.netlist, self.kit_cells]
+                    try:
+                        first = static_phase_error(self.work, includes, 12, vc[0])
+                        second = static_phase_error(self.work, includes, 11, vc[1], guess=first)
+                        errors = np.array([first[0], second[0]])
+                    except Exception as error:
+                        raise BenchError(f"static phase error: {error}") from None
                 if not np.all(np.isfinite(errors)):
                     raise BenchError(f"static phase error is not a number: {errors}")
                 target = PERIOD + errors
@@ -272,8 +279,9 @@ def main():
     print(f"vc2_v = {vc[1]:.5f}")
     print(f"line1_delay_ps = {delays[0] / PS:.3f}")
     print(f"line2_delay_ps = {delays[1] / PS:.3f}")
-    print(f"static_phase_error1_ps = {errors[0] / PS:.3f}")
-    print(f"static_phase_error2_ps = {errors[1] / PS:.3f}")
+    if not bench.sample:
+        print(f"static_phase_error1_ps = {errors[0] / PS:.3f}")
+        print(f"static_phase_error2_ps = {errors[1] / PS:.3f}")
     tau1 = delays[0] / 12
 
     # a short conversion gives the loop period and a first LSB
@@ -315,7 +323,7 @@ def main():
 
     # a mismatch sample is judged on its LSB alone, so the threshold and the code density are found at the
     # corners only
-    if os.environ.get("SIGNOFF_SEED"):
+    if bench.sample:
         print(f"decks = {bench.decks}")
         print(f"run_s = {time.monotonic() - bench.started:.1f}")
         return

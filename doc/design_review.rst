@@ -60,26 +60,26 @@ simulated; the logic cases bench now runs each of them.
      - serious
      - Capture latches launch one pulse and ignore hits until clear; started goes to the control; a START
        while busy is counted.
-     - Typical bench: a second START 1 ns after a first, expecting the first code unchanged and the busy count raised.
+     - Bad-inputs bench: a second START 1 ns after a first, expecting the first code unchanged and the busy count raised.
    * - R7
      - A START with no STOP leaves the slow pulse circulating; nothing starts a timeout and the next hit is
        judged against the stale pulse.
      - serious
      - The synchronized started flag starts a timeout, and clear holds the rings stopped for longer than a
        loop period.
-     - Typical bench: START with no STOP, expecting the timeout flag and the channel armed again. The self-checking logic bench is not built yet and is on the pending list.
+     - Bad-inputs bench: START with no STOP, expecting the timeout flag and the channel armed again. The self-checking logic bench is not built yet and is on the pending list.
    * - R8
      - Tf = 650 ps needs 18 cycles, done still comes inside the timeout, and the 16-state counter wraps to a
        valid code 2.
      - moderate
      - A sticky overflow flop, D tied high, clocked by the counter stage that first rises at the count that
        overflows, cleared by clear.
-     - Typical bench: Tf = 650 ps, expecting the overflow flag and no VALID. Logic cases bench (codes_to_fifteen row), with a planted fault that moves the overflow back to count 13.
+     - Bad-inputs bench: Tf = 650 ps, expecting the overflow flag and no VALID. Logic cases bench (codes_to_fifteen row), with a planted fault that moves the overflow back to count 13.
    * - R9
      - A hit 40 ns after reset sees an unlocked LSB of 21.6 ps and reads a wrapped valid code.
      - moderate
      - Arm held low for 128 reference cycles after reset, longer than the lock time at every corner.
-     - Typical bench: a hit inside the lock wait, expecting no VALID.
+     - Bad-inputs bench: a hit inside the lock wait, expecting no VALID.
    * - R10
      - At a low loop gain DLL-2 takes 419 ns to come within 15 ps from its preset, past the planned window,
        while the planned gain range reaches 0.49 at the other end.

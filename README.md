@@ -85,7 +85,7 @@ The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Verilator
 sign-off command `signoff`, which judges every row. Only a `SIGNOFF PASS` verdict is signed off.
 
 ```
-make typical                      # whole circuit at typical: lock, one phase step, the bad inputs
+make typical                      # whole circuit at typical: lock, then one phase step swept
 make codedensity CORNER=ss_1v08_m20   # vernier core bench, code density, filtered bins and DNL
 make test                         # measurement tests, signoff run on each configuration, pending list
 ```

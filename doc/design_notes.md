@@ -113,6 +113,35 @@ stops once the net charge a cycle is below 0.025 fC, and rounds the skew to 10 f
 - The vernier bench's long conversion was aimed at code 12, so done, which stops the run, came before the
   twelfth crossing was complete. It now aims at code 13 or 14.
 
+### Signoff run over its time
+
+The signoff run of the previous version did not finish within the two hours that CI allows. signoff starts
+its runs in the order of the specification's rows, so the sweep at typical, the longest run, waited for the
+23 vernier runs, the six lock runs and the three whole-circuit runs, and the vernier bench had grown to
+about ten minutes a run. A profile of the typical run put 80 % of its time in the PSP model's evaluation,
+so a run costs in proportion to its transistors (1438 in the interpolator) and its Newton iterations. These
+changes were made, each measured on the first 150 ns of the whole bench at tt, eight runs side by side:
+
+| Change | Run time of the stretch |
+|---|---|
+| none (ngspice lowers trtol to 1 for the logic's bridges) | 966 s |
+| trtol set back to 7 with xtrtol | 701 s |
+| the same, run again beside the next line | 629 s |
+| trtol 7 and reltol 2e-3 | 526 s |
+
+The vernier decks now run at the default reltol in place of 1e-4. At tt the LSB moved from 38.108 to
+38.099 ps and the DNL stayed at 0.070 LSB, at ss 41.31 to 41.33 ps and 0.594 to 0.599 LSB, at ff 38.32 to
+38.33 ps and 0.121 LSB, and a pump search deck fell from 47 to 27 s. The search on the 11-cell line starts
+from the skew and slope found on the 12-cell line, which saves one deck. A mismatch sample trims each
+line to one period without the pump search, which moves its LSB by about 0.5 ps at tt (the static phase
+errors are −0.15 and −5.2 ps there) against a sample spread of about 10 ps, and it stops once its LSB is
+measured. The long conversion runs thirteen crossings where it ran fifteen, still one past code 12. The typical bench holds the sweep alone, as the architecture sets it, and the hit in
+the lock wait, the second START, the overflow and the START with no STOP run in the bad_inputs bench.
+
+A delay cell without the completion keepers, which would have cut the interpolator by 420 transistors, was
+tried in the vernier bench. At tt the fast loop gained only 27 ps a passage on the slow one, and at ss the
+LSB was 31.8 ps, under the 32 ps limit, so the keepers stay.
+
 ## Run times
 
 Each run below was one ngspice process on one core, with a second run on the other core of the machine.
