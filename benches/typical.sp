@@ -49,15 +49,16 @@ vstop stop_source 0 pwl(0 0
 rstop stop_source stop_in 100
 xstopbuf stop stop_in vddb 0 sg13g2_buf_1
 
-* KLU is the faster solver at this size (no .noise runs here), and codes judged to one LSB allow
-* twice the default reltol
-.options method=gear klu reltol=2e-3
+* KLU is the faster solver at this size; no .noise runs here
+.options method=gear klu
 .control
-* ngspice cuts trtol to 1 for the logic's bridges, so its default of 7 is set back (the 20 ps cap bounds the step)
+* ngspice cuts trtol to 1 for the logic's bridges, so its default of 7 is set back
 set xtrtol=7
+* a 40 ps cap is enough because the codes come from the circuit's own arbiter, whose edges take steps of
+* a few ps under truncation-error control
 save v(start) v(stop) v(o_arm) v(o_valid) v(o_overflow) v(o_timeout) v(o_orphan)
 + v(o_busy0) v(o_busy1) v(o_busy2) v(o_code0) v(o_code1) v(o_code2) v(o_code3) v(o_code4) v(o_code5) v(o_code6) v(o_code7)
-tran 20p 1260n 0 20p
+tran 20p 1260n 0 40p
 wrdata hits.txt v(start) v(stop)
 wrdata logic.txt v(o_arm) v(o_valid) v(o_overflow) v(o_timeout) v(o_orphan) v(o_busy0) v(o_busy1) v(o_busy2)
 + v(o_code0) v(o_code1) v(o_code2) v(o_code3) v(o_code4) v(o_code5) v(o_code6) v(o_code7)

@@ -138,6 +138,14 @@ errors are −0.15 and −5.2 ps there) against a sample spread of about 10 ps, 
 measured. The long conversion runs thirteen crossings where it ran fifteen, still one past code 12. The typical bench holds the sweep alone, as the architecture sets it, and the hit in
 the lock wait, the second START, the overflow and the START with no STOP run in the bad_inputs bench.
 
+The whole-circuit benches first ran at reltol 2e-3, which the stretch above took in 526 s against 629 s,
+but in the next signoff run the whole bench at tt stopped at 128.5 ns with a time step too small. They are
+back at the default reltol, and their step cap is 40 ps where the architecture plans 20 ps. The codes come
+from the arbiter in the circuit, whose edges take steps of a few ps under the truncation-error control, so
+the cap only bounds the quiet stretches. On the same stretch a 50 ps cap cut the time points from 7925 to
+4237 and the Newton iterations from 32934 to 21102. At 20 ps the typical bench, before it was split, ran
+for 105 minutes at tt beside other runs.
+
 A delay cell without the completion keepers, which would have cut the interpolator by 420 transistors, was
 tried in the vernier bench. At tt the fast loop gained only 27 ps a passage on the slow one, and at ss the
 LSB was 31.8 ps, under the 32 ps limit, so the keepers stay.
