@@ -51,8 +51,10 @@ simulated; the logic cases bench now runs each of them.
      - Six hundred transistors over 1 µs at a 5 ps mean step cost 44 minutes a run, and all runs together
        overrun the machine.
      - serious
-     - Run cost budgeted from transistors, timepoints and the measured cost per device; step caps of 2, 10
-       and 20 ps by kind of bench; other channels' load as starving devices alone.
+     - Run cost budgeted from transistors, timepoints and the measured cost per device; step caps of 2 ps
+       in the core and 10 ps in the DLL benches, and 40 ps in the whole-circuit benches, whose codes come
+       from the circuit's arbiter (20 ps was planned, and the 1438-transistor interpolator ran past the CI
+       time); other channels' load as starving devices alone.
      - Each bench's run time per corner is kept in the design notes, and the runs over their time budget are on the pending list.
    * - R6
      - A second hit 0.7 ns after a first reaches both rings before arm can fall, and the first hit reads a

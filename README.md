@@ -33,26 +33,28 @@ channels, so that the LSB follows the reference over process, supply and tempera
 
 ## Results
 
-Every figure below is from a `signoff sim` run of the named bench on the transistor netlists (schematic, no
-layout yet) at the named corner, on the present design, except the mismatch samples, which come from the signoff
-run of the previous version of the vernier bench (twelve crossings in place of fifteen), and the whole run, which had the DLL-1 loop capacitor at 1.4 pF and a smaller detector
-trim load (neither draws supply current). The lock benches at ss and ff and the whole bench at ss and ff come from
-the signoff run of the previous version, whose timeout was seven reference cycles where it is now eight.
-Rows not yet met are listed in `signoff/pending` with their best figure.
+Every figure below comes from the signoff run of `.ci/run` on a clean clone of the commit that introduced the
+40 ps step cap of the whole-circuit benches, on the transistor netlists (schematic, no layout yet). Rows not
+yet met are listed in `signoff/pending` with their best figure.
 
 | Row | Bench, corner | Figure | Limit |
 |---|---|---|---|
-| lsb_mean | vernier at tt, ss, ff | 38.11, 41.31, 38.32 ps | 32 to 44 ps |
-| dnl | vernier at tt, ss, ff | 0.070, 0.594, 0.121 LSB | 0.5 LSB |
-| lsb_sigma | vernier, 20 mismatch samples at tt | not met: σ/mean 0.24 (LSB 26.7 to 62.7 ps) | σ/mean 0.15 |
+| lsb_mean | vernier at tt, ss, ff | 38.04, 41.30, 38.34 ps | 32 to 44 ps |
+| dnl | vernier at tt, ss, ff | 0.067, 0.617, 0.121 LSB (not met at ss) | 0.5 LSB |
+| lsb_sigma | vernier, 20 mismatch samples at tt | not met: σ/mean 0.235 (LSB 27.1 to 63.2 ps) | σ/mean 0.15 |
 | dll1_lock, dll1_phase_error, dll1_stability | dll1_lock at tt | 227.8 ns, 3.14 ps, 0.23 ps | 1000 ns, 15 ps, 15 ps |
 | dll2_lock, dll2_phase_error, dll2_stability | dll2_lock at tt | 312.9 ns, 1.24 ps, 0.10 ps | 1000 ns, 15 ps, 15 ps |
 | dll1_lock, dll2_lock | lock benches at ss, ff | not met: no lock found, final delay off one period by +62.5 and −28.6 ps (DLL-1), −6.2 and −32.6 ps (DLL-2) | 15 ps band |
-| static phase error (pump search) | vernier at ss, ff | DLL-1 +37.8, −31.7 ps; DLL-2 +33.2, −37.5 ps | 15 ps |
-| function | whole at tt, ss, ff | 0 code errors at each (fitted LSB 37.65, 37.55 and 37.60 ps) | 0 |
-| power | whole at tt (at ss, 0.865 mW) | 0.957 mW | 1.0 mW |
-| function_sweep | typical at tt | 0 hits off their expected outcome (fitted LSB 37.46 ps), with the seven-cycle timeout, in a run of its own and in the signoff run | 0 |
+| static phase error (pump search) | vernier at tt, ss, ff | DLL-1 −0.15, +37.85, −32.11 ps; DLL-2 −5.55, +33.37, −37.80 ps | 15 ps |
+| function | whole at tt, ss, ff | 0 code errors at each (fitted LSB 35.06, 40.46 and 34.98 ps) | 0 |
+| power | whole at tt | 0.962 mW | 1.0 mW |
+| function_sweep | typical at tt | 0 of 12 hits off the fitted line (fitted LSB 37.58 ps) | 0 |
+| bad_inputs | bad_inputs at tt | 0 of 5 hits with the wrong outcome | 0 |
 | codes_to_fifteen, orphan_stop | logic_cases | 0, 0 | 0 |
+
+The whole bench fits its LSB to three hits, so one code at the edge of a bin moves the fitted value by a few
+ps. Tf = 400 ps gives code 12 at tt and ff in this run, and an earlier whole run at tt with a 20 ps cap fitted
+37.65 ps.
 
 ## Blocks
 

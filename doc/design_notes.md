@@ -152,24 +152,23 @@ LSB was 31.8 ps, under the 32 ps limit, so the keepers stay.
 
 ## Run times
 
-Each run below was one ngspice process on one core, with a second run on the other core of the machine.
-The architecture's budgets are far exceeded, mostly because the delay cell has 24 transistors where the
-budget assumed 12, and because the fast edges of both DLLs keep the mean time step well under the cap.
-The overruns are on the pending list.
+The times below are wall times in the signoff run of `.ci/run` on a clean clone of the commit that set the
+40 ps cap, on eight cores with up to eight runs side by side. That run took 101 minutes in all. The architecture's budgets are exceeded because the delay cell has 24 transistors
+where the budget assumed 12, so the interpolator has 1438, and because the model's evaluation takes 80 % of
+a run. The overruns are on the pending list.
 
 | Bench | Corner | Run time | Budget |
 |---|---|---|---|
-| dll1_lock | tt | 10 to 11 min | 8 min |
-| dll2_lock | tt | 11.0 min | 8 min |
-| vernier | tt | 5.5 min | 2 min |
-| whole | tt | 47 min | 15 min |
-| typical | tt | 72 min | 20 min |
+| vernier | tt, ss, ff | 7 to 8 min | 2 min |
+| vernier | 20 mismatch samples at tt | 4.7 min on average, 5.7 at most | 2 min |
+| dll1_lock, dll2_lock | tt, ss, ff | 19 to 20 min | 8 min |
+| whole | tt, ss, ff | 41, 38 and 45 min | 15 min |
+| typical | tt | 56 min | 20 min |
+| bad_inputs | tt | 43 min | |
 | logic_cases | none | 3 s | |
 
-With nine or ten runs sharing the eight cores of the machine, as in the signoff run, the vernier bench took
-10.3 min at tt, 10.2 min at ss and 7.9 min at ff, and a lock bench about 15 min. The whole signoff run of
-an earlier version of this design (`.ci/run` on a clean clone, eight cores) took 108 minutes and 432
-core-minutes, against the architecture's 200 core-minutes, and typical alone ran for about 80 minutes.
+The spec check took 89.5 minutes of that run, and signoff starts its runs in the order of the rows, so the
+sweep at typical began 34 minutes in, once the vernier runs and the first lock runs had ended.
 
 ## Tuning range
 
