@@ -26,8 +26,8 @@ xstopbuf stop stop_in vddb 0 sg13g2_buf_1
 .control
 * ngspice cuts trtol to 1 for the logic's bridges, so its default of 7 is set back
 set xtrtol=7
-* a 40 ps cap is enough because the codes come from the circuit's own arbiter, whose edges take steps of
-* a few ps under truncation-error control
+* the cap is 40 ps because the codes come from the circuit's own arbiter, and on its edges the step is set
+* by the truncation-error control rather than by the cap
 save v(vdd) i(vsupply) v(start) v(stop) v(o_arm) v(o_valid) v(o_overflow) v(o_timeout) v(o_orphan)
 + v(o_busy0) v(o_busy1) v(o_busy2) v(o_code0) v(o_code1) v(o_code2) v(o_code3) v(o_code4) v(o_code5) v(o_code6) v(o_code7)
 tran 20p 990n 0 40p

@@ -141,8 +141,7 @@ the lock wait, the second START, the overflow and the START with no STOP run in 
 The whole-circuit benches first ran at reltol 2e-3, which the stretch above took in 526 s against 629 s,
 but in the next signoff run the whole bench at tt stopped at 128.5 ns with a time step too small. They are
 back at the default reltol, and their step cap is 40 ps where the architecture plans 20 ps. The codes come
-from the arbiter in the circuit, whose edges take steps of a few ps under the truncation-error control, so
-the cap only bounds the quiet stretches. On the same stretch a 50 ps cap cut the time points from 7925 to
+from the arbiter in the circuit, and on its edges the truncation-error control, not the cap, sets the step. On the same stretch a 50 ps cap cut the time points from 7925 to
 4237 and the Newton iterations from 32934 to 21102. At 20 ps the typical bench, before it was split, ran
 for 105 minutes at tt beside other runs.
 
