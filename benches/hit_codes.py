@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from garvi.codes import SIGNALS, Hit, assess  # noqa: E402
+from garvi.codes import SIGNALS, Hit, assess, changed_repeats  # noqa: E402
 from garvi.waves import crossings, read_wrdata  # noqa: E402
 
 # expected outcome of each hit, in order of its START
@@ -55,7 +55,10 @@ def main():
               f"flags {','.join(verdict.flags) or 'none'}, busy {verdict.busy_before} to {verdict.busy_after}: "
               f"{verdict.problem or 'as expected'}")
     print(f"fitted LSB {lsb * 1e12:.2f} ps" if lsb else "no LSB fitted")
-    print(f"code_errors = {sum(verdict.problem is not None for verdict in verdicts)}")
+    changed = [verdict for verdict in changed_repeats(verdicts) if verdict.problem is None]
+    for verdict in changed:
+        print(f"hit at {verdict.hit.time * 1e9:.2f} ns: code {verdict.code} differs from the plain hit with the same Tf")
+    print(f"code_errors = {sum(verdict.problem is not None for verdict in verdicts) + len(changed)}")
 
 
 if __name__ == "__main__":

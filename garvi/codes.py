@@ -195,6 +195,25 @@ def _outcome_problem(hit, valids, flags, raised, arms, code, busy_before, busy_a
     return None
 
 
+def changed_repeats(verdicts, tolerance=5e-12):
+    """Busy hits whose code differs from that of a plain hit with the same Tf.
+
+    A second START during a conversion must leave the first hit's code as it would have been, so each busy
+    hit is compared with a code hit whose Tf lies within tolerance of its own.
+    """
+    references = [verdict for verdict in verdicts if verdict.hit.outcome == "code"]
+    changed = []
+    for verdict in verdicts:
+        if verdict.hit.outcome != "busy":
+            continue
+        same = [other for other in references if abs(other.hit.tf - verdict.hit.tf) <= tolerance]
+        if not same:
+            raise CodeError(f"the busy hit at {verdict.hit.time:.6g} s has no plain hit with the same Tf to compare")
+        if any(other.code != verdict.code for other in same):
+            changed.append(verdict)
+    return changed
+
+
 def judge(hits, traces, vdd):
     """Number of hits whose outcome differs from the expected one."""
     verdicts, _ = assess(hits, traces, vdd)

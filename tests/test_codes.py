@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from garvi.codes import CodeError, Hit, SIGNALS, assess, code_errors, fit_lsb, is_code_error, johnson_count, judge
+from garvi.codes import CodeError, Hit, SIGNALS, Verdict, assess, changed_repeats, code_errors, fit_lsb, is_code_error, johnson_count, judge
 from garvi.waves import WaveError
 
 PS, NS = 1e-12, 1e-9
@@ -228,3 +228,24 @@ def test_judge_rejects_a_code_read_mid_edge():
     channel.conversion(200 * NS, 3)
     with pytest.raises(WaveError):
         judge(hits, channel.traces(edge=20 * NS), VDD)
+
+
+def repeat_verdicts(first, second):
+    return [Verdict(Hit(1e-6, "code", 200e-12), first, (), 0, 0, None),
+            Verdict(Hit(2e-6, "busy", 201e-12), second, (), 0, 1, None)]
+
+
+def test_repeat_with_the_same_code_passes():
+    assert changed_repeats(repeat_verdicts(6, 6)) == []
+
+
+@pytest.mark.parametrize("first, second", [(6, 7), (7, 6), (6, None)])
+def test_repeat_with_another_code_is_counted(first, second):
+    assert len(changed_repeats(repeat_verdicts(first, second))) == 1
+
+
+def test_repeat_without_a_plain_hit_raises():
+    verdicts = [Verdict(Hit(1e-6, "code", 100e-12), 3, (), 0, 0, None),
+                Verdict(Hit(2e-6, "busy", 200e-12), 6, (), 0, 1, None)]
+    with pytest.raises(CodeError):
+        changed_repeats(verdicts)
