@@ -2,6 +2,7 @@ PYTHON := build/venv/bin/python
 LOGIC_SOURCES := rtl/johnson_counter.sv rtl/conversion_ctrl.sv rtl/garvi_logic.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1v20_27
+SIM_OPTIONS ?=
 
 .PHONY: all venv logic unit typical codedensity test
 
@@ -30,11 +31,18 @@ unit: venv
 	$(PYTHON) -m pytest -q tests
 
 typical: venv logic
-	signoff sim signoff/garvi.toml typical --corner tt_1v20_27
+	signoff sim signoff/garvi.toml typical --corner tt_1v20_27 $(SIM_OPTIONS)
 
+# The density is printed whenever the bench gets as far as writing it, because signoff sim also fails
+# while rows that the bench feeds are not met or not yet measured; signoff's status is returned after it.
 codedensity: venv
-	signoff sim signoff/garvi.toml vernier --corner $(CORNER) --samples 0
-	$(PYTHON) -m garvi.density build/signoff/garvi.sim.vernier/spec/vernier/$(CORNER)/density.json
+	rm -rf build/codedensity/$(CORNER)
+	@status=0; \
+	signoff sim signoff/garvi.toml vernier --corner $(CORNER) --samples 0 --out build/codedensity/$(CORNER) $(SIM_OPTIONS) || status=$$?; \
+	density=build/codedensity/$(CORNER)/spec/vernier/$(CORNER)/density.json; \
+	if [ -f $$density ]; then $(PYTHON) -m garvi.density $$density || status=1; \
+	else echo "codedensity: the vernier bench wrote no code density at $(CORNER)" >&2; [ $$status -ne 0 ] || status=1; fi; \
+	exit $$status
 
 test: unit logic
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -1,5 +1,4 @@
 DLL-1 lock from power-up with eight channels' bias load
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../circuits/channel_load.sp
 .include ../circuits/dll12.sp
 
@@ -27,7 +26,8 @@ xch8 vc vbp 0 vdd vdd 0 channel_load
 * KLU is the faster solver for this size; no .noise runs here
 .options klu
 .control
-tran 10p 600n 0 10p
+* ss_1v08_85 reaches the lock band only after 510 to 600 ns, and 20 settled cycles must follow
+tran 10p 800n 0 10p
 wrdata dll_lock.txt v(xdll.lin) v(ph12) v(vc) v(vbp) v(vdd) i(vsup)
 .endc
 .end

@@ -22,9 +22,11 @@ vclk clk_source 0 pulse(0 {vdd} 1n {trise} {trise} {2.5n-trise} 5n)
 rclk clk_source clk_in 100
 xclkbuf clk clk_in vddb 0 sg13g2_buf_2
 
-vrstn rstn_source 0 pwl(0 0 40n 0 {40n+trise} {vdd})
+* Reset is released half a clk period before the edge at 41 ns that samples it. The lines' preset gates
+* load rstn (1.7 ns through a buf_1 at tt), and a release that misses that edge delays arm by a period.
+vrstn rstn_source 0 pwl(0 0 38.5n 0 {38.5n+trise} {vdd})
 rrstn rstn_source rstn_in 100
-xrstnbuf rstn rstn_in vddb 0 sg13g2_buf_1
+xrstnbuf rstn rstn_in vddb 0 sg13g2_buf_4
 
 * interpolator
 xgarvi clk rstn start stop arm clear fastclk started done vc1 vbp1 vc2 vbp2

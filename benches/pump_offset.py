@@ -5,11 +5,14 @@ import subprocess
 from pathlib import Path
 
 PERIOD = 5e-9
-SETTLE = 2
+# the pump's pmos mirror needs about six cycles to reach its periodic state (0.05 ps from eight at ff)
+SETTLE = 6
 CYCLES = 2
 FIRST = 2e-9
 # net charge a cycle small enough to stop the search, well under 1 ps of skew at the pump's slope
 CHARGE_TOLERANCE = 0.025e-15
+# pumps in parallel on each line, as in dll12 and dll11
+PUMPS = {12: 1, 11: 2}
 DECK = """\
 * pump offset at vc = {vc} V, skew {skew_ps:.3f} ps
 {includes}
@@ -35,7 +38,7 @@ xwr ref 0 cparasitic c=2f
 xwf fb 0 cparasitic c=2f
 
 xpfd ref fb rstn up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb vc vdd 0 charge_pump
+xcp up upb dn dnb vc vdd 0 charge_pump m={pumps}
 
 .options chgtol=1e-17
 .control
@@ -55,8 +58,7 @@ def _charge(workdir, includes, cells, vc, skew, index):
     start = FIRST + SETTLE * PERIOD + 1.5e-9
     stop = start + CYCLES * PERIOD
 
-    # the first fb pulse comes 1 ns ahead of the first ref edge, so that arming the detector
-    # leaves no long lone dn pulse, which would trip the acquisition boost
+    # a lone fb pulse 1 ns ahead of the first ref edge arms the detector
     points = [(0.0, "0")]
     for rise in [FIRST - 1e-9] + [FIRST + k * PERIOD + skew for k in range(1, SETTLE + CYCLES + 2)]:
         fall = rise + 2.5e-9
@@ -64,6 +66,7 @@ def _charge(workdir, includes, cells, vc, skew, index):
     fb_edges = " ".join(f"{time:.6e} {value}" for time, value in points)
     deck = DECK.format(
         vc=f"{vc:.6g}", skew_ps=skew * 1e12, includes="\n".join(f".include {Path(name).resolve()}" for name in includes),
+        pumps=PUMPS[cells],
         ref_start=f"{FIRST:.6e}", fb_edges=fb_edges, start=f"{start:.6e}", stop=f"{stop:.6e}")
     name = f"pump_offset_{cells}_{index}"
     (workdir / f"{name}.sp").write_text(deck)
@@ -85,7 +88,7 @@ def static_phase_error(workdir, includes, cells, vc, guess=None):
     includes are the files that define the models, the blocks and every kit cell that the deck uses.
 
     The feedback edge lags the reference edge by the returned time when the net charge into vc is
-    zero. Both lines use the same detector and pump, so cells (12 or 11) only names the decks. guess is
+    zero. Both lines use the same detector and pump, the 11-cell line with two pumps in parallel. guess is
     the (skew, slope) found on the other line, from which the search starts.
     """
     if cells not in (11, 12):
@@ -100,6 +103,8 @@ def static_phase_error(workdir, includes, cells, vc, guess=None):
     else:
         skews = [round(guess[0], 14)]
         charges = [_charge(workdir, includes, cells, vc, skews[0], 0)]
+        other = 11 if cells == 12 else 12
+        guess = (guess[0], guess[1] * PUMPS[cells] / PUMPS[other])
         if abs(charges[0]) < CHARGE_TOLERANCE:
             return skews[0], guess[1]
     for index in range(len(skews), 8):

@@ -24,18 +24,33 @@ NOMINAL_LSB = TAU2 - TAU1
 PS = 1e-12
 
 # vc that brings each line near one period, and the slope of log delay against vc, to start the trim search
-VC_START = {"tt": (0.58, 0.565), "ss": (0.67, 0.65), "ff": (0.53, 0.51)}
+VC_START = {"tt": (0.495, 0.476), "ss": (0.685, 0.63), "ff": (0.40, 0.385)}
 LOG_SLOPE = -5.0
 
-PARENTS = ("circuits/edge_detector.sp", "circuits/vernier_loop.sp", "circuits/vernier_core.sp")
+PARENTS = ("circuits/edge_detector.sp", "circuits/vernier_loop.sp", "circuits/vernier_core.sp", "circuits/channel_load.sp")
 
-START_AT = 0.5e-9
-CROSSINGS = 13
+# starving gates of the two delay lines (15 and 14 cells with their dummies) on their biases
+LINE_LOADS = ["xl1n 0 vc1 0 0 sg13_lv_nmos w=4.4u l=1.4u ng=4 m=30 as=1.496p ad=1.496p ps=11.52u pd=11.52u",
+              "xl1p vdd vbp1 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=8 m=30 as=3.4p ad=3.4p ps=25.44u pd=25.44u",
+              "xl2n 0 vc2 0 0 sg13_lv_nmos w=4.4u l=1.4u ng=4 m=28 as=1.496p ad=1.496p ps=11.52u pd=11.52u",
+              "xl2p vdd vbp2 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=8 m=28 as=3.4p ad=3.4p ps=25.44u pd=25.44u"]
+
+START_AT = 1.0e-9
+CLEAR_UNTIL = 0.5e-9
+# every latch of the core with clear asserted, held during the operating point so it cannot settle elsewhere
+LATCHES = {"started": 0, "xcore.faststarted": 0, "xcore.xslow.startedb": 1, "xcore.xfast.startedb": 1,
+           "xcore.xslow.pulse": 0, "xcore.xfast.pulse": 0, "xcore.xslow.xed.qb": 1, "xcore.xfast.xed.qb": 1,
+           "xcore.xslow.xed.armed": 1, "xcore.xfast.xed.armed": 1, "xcore.xslow.xed.armedb": 1, "xcore.xfast.xed.armedb": 1,
+           "xcore.xslow.ready": 0, "xcore.xfast.ready": 0, "done": 0, "xcore.xarb.doneb": 1,
+           "xcore.xarb.gsn": 1, "xcore.xarb.gfn": 1}
 MOST_CROSSINGS = 40
-BISECTION_STEPS = 5
-BISECTION_HALF_WINDOW = 12 * PS
+BISECTION_STEPS = 6
+THRESHOLD_WINDOW = (-24 * PS, 24 * PS)
+EDGE11_STEPS = 4
+EDGE11_HALF_WINDOW = 20 * PS
 TRIM_TOLERANCE = 0.25 * PS
 TRIM_ITERATIONS = 10
+SEARCH_ROUNDS = 3
 FINGERPRINT_TOLERANCE = 1e-6
 
 
@@ -135,7 +150,7 @@ class Bench:
         # the same devices for both and the core sees the vbp that the lines were trimmed with
         one, first1, last1 = self.line("p", 12, "vc1", "vbp1")
         two, first2, last2 = self.line("q", 11, "vc2", "vbp2")
-        name = f"trim_{tag}"
+        name = tag
         lines = ["* delay line trim", *self.includes(False),
                  "xbias1 vc1 vbp1 vdd 0 vc_bias", "xbias2 vc2 vbp2 vdd 0 vc_bias",
                  f".nodeset v(vbp1)={vbp[0]:.4f} v(vbp2)={vbp[1]:.4f}" if vbp else "*",
@@ -154,44 +169,15 @@ class Bench:
             delays.append(b[0] - a[0])
         return np.array(delays), (w["vbp1"][1][0], w["vbp2"][1][0])
 
-    def trim(self):
-        """vc of each line so that its delay is one period plus its pump's static phase error."""
-        if self.process not in VC_START:
-            raise BenchError(f"no trim start for process {self.process!r}")
-        target = np.array([PERIOD, PERIOD])
-        vc = np.array(VC_START[self.process])
-        slope = np.array([LOG_SLOPE, LOG_SLOPE])
-        errors = None
+    def trim_to(self, target, vc, slope, vbp, tag):
+        """vc of each line so that its delay meets target, by a secant search on log delay."""
         previous = None
-        vbp = None
         for iteration in range(TRIM_ITERATIONS):
-            delays, vbp = self.line_delays(*vc, vbp, iteration)
-            top = (vc >= self.vdd) & (delays > target)
-            if np.any(top):
-                raise BenchError(f"a line cannot reach its target at vc = vdd: {delays[top] / PS} ps")
-            if iteration == 1:
-                local = (np.log(delays) - np.log(previous[1])) / (vc - previous[0])
-                reach = vc + (np.log(target) - np.log(delays)) / local
-                if np.any(reach > self.vdd):
-                    raise BenchError(f"a line cannot reach one period below vc = vdd: {delays / PS} ps at vc {vc}")
-                # a mismatch sample trims to one period, because the pump's static phase error of a few ps
-                # moves its LSB by about 0.5 ps against a spread of about 10 ps, and the search takes a third
-                # of the run
-                if self.sample:
-                    errors = np.zeros(2)
-                else:
-                    includes = [self.header, self.netlist, self.kit_cells]
-                    try:
-                        first = static_phase_error(self.work, includes, 12, vc[0])
-                        second = static_phase_error(self.work, includes, 11, vc[1], guess=first)
-                        errors = np.array([first[0], second[0]])
-                    except Exception as error:
-                        raise BenchError(f"static phase error: {error}") from None
-                if not np.all(np.isfinite(errors)):
-                    raise BenchError(f"static phase error is not a number: {errors}")
-                target = PERIOD + errors
-            if errors is not None and np.all(np.abs(delays - target) < TRIM_TOLERANCE):
-                return vc, delays, errors, vbp
+            delays, vbp = self.line_delays(*vc, vbp, f"{tag}{iteration}")
+            if np.any((vc >= self.vdd) & (delays > target)):
+                raise BenchError(f"a line cannot reach its target at vc = vdd: {delays / PS} ps")
+            if np.all(np.abs(delays - target) < TRIM_TOLERANCE):
+                return vc, delays, slope, vbp
             if previous is not None:
                 moved = np.abs(vc - previous[0]) > 1e-6
                 slope = np.where(moved, (np.log(delays) - np.log(previous[1])) / np.where(moved, vc - previous[0], 1), slope)
@@ -202,20 +188,92 @@ class Bench:
             vc = np.clip(vc + (np.log(target) - np.log(delays)) / slope, 0.3, self.vdd)
         raise BenchError(f"trim did not converge: {delays / PS} ps at vc {vc}")
 
+    def static_errors(self, vc, guess=None):
+        includes = [self.header, self.netlist, self.kit_cells]
+        try:
+            first = static_phase_error(self.work, includes, 12, vc[0], guess=guess)
+            second = static_phase_error(self.work, includes, 11, vc[1], guess=first)
+        except Exception as error:
+            raise BenchError(f"static phase error: {error}") from None
+        errors = np.array([first[0], second[0]])
+        if not np.all(np.isfinite(errors)):
+            raise BenchError(f"static phase error is not a number: {errors}")
+        # the next search starts from this line's skew and slope
+        return errors, first
+
+    def trim(self):
+        """vc of each line so that its delay is one period plus its pump's static phase error at that vc."""
+        if self.process not in VC_START:
+            raise BenchError(f"no trim start for process {self.process!r}")
+        slope = np.array([LOG_SLOPE, LOG_SLOPE])
+        vc, delays, slope, vbp = self.trim_to(np.array([PERIOD, PERIOD]), np.array(VC_START[self.process]),
+                                              slope, None, "trim_")
+        # a mismatch sample trims to one period, because the pump's static phase error of a few ps moves its LSB
+        # by about 0.5 ps against a spread of about 10 ps, and the search takes a third of the run
+        if self.sample:
+            return vc, delays, np.zeros(2), vbp
+        # the search runs again at the vc it moved the lines to, until the error it finds no longer moves them
+        errors = np.zeros(2)
+        guess = None
+        for search in range(SEARCH_ROUNDS):
+            found, guess = self.static_errors(vc, guess)
+            if np.all(np.abs(found - errors) < TRIM_TOLERANCE):
+                return vc, delays, found, vbp
+            errors = found
+            vc, delays, slope, vbp = self.trim_to(PERIOD + errors, vc, slope, vbp, f"retrim{search}_")
+        raise BenchError(f"static phase error still moves after {SEARCH_ROUNDS} searches: {errors / PS} ps")
+
+    def replica(self, vc):
+        """Error of a loop cell's d(vc2) - d(vc1) against a line cell's, in percent of the line cell's.
+
+        Five line cells with their tap and wire loads and five loop cells with eight times those loads run
+        side by side from one buffered edge, at each trimmed vc in turn."""
+        name = "replica"
+        lines = ["* loop cell against line cell", *self.includes(False),
+                 "xbias1 vc vbp vdd 0 vc_bias", "vdd vdd 0 {vdd}", "vhalf half 0 {vdd/2}", "vvc vc 0 0.5",
+                 "vin src 0 pwl(0 0 1n 0 1.05n {vdd})", "xbuf t0 src vdd 0 sg13g2_buf_8"]
+        for k in range(5):
+            lines += [f"xl{k} t{k} t{k + 1} vc vbp vdd 0 delay_cell", f"xq{k} {'t0' if k == 0 else f'u{k}'} u{k + 1} vc vbp vdd 0 loop_cell",
+                      f"xtl{k} tn{k} t{k + 1} vdd 0 sg13g2_inv_1", f"xwl{k} t{k + 1} 0 cparasitic c=2f",
+                      f"xtqn{k} un{k} u{k + 1} 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=8 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u",
+                      f"xtqp{k} un{k} u{k + 1} vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=8 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u",
+                      f"xwq{k} u{k + 1} 0 cparasitic c=16f"]
+        lines += [".control"]
+        for index, value in enumerate(vc):
+            lines += [f"alter vvc dc = {value:.6f}", f"tran 2p 4n 0 2p",
+                      "meas tran l2 when v(t2)=v(half) rise=1", "meas tran l4 when v(t4)=v(half) rise=1",
+                      "meas tran q2 when v(u2)=v(half) rise=1", "meas tran q4 when v(u4)=v(half) rise=1",
+                      "let line = (l4 - l2) / 2", "let loop = (q4 - q2) / 2",
+                      f"echo line{index} = $&line", f"echo loop{index} = $&loop"]
+        lines += [".endc", ".end"]
+        self.run(name, lines)
+        with open(os.path.join(self.work, name + ".log")) as handle:
+            found = dict(re.findall(r"^(line[01]|loop[01]) = (\S+)$", handle.read(), re.M))
+        try:
+            line = float(found["line1"]) - float(found["line0"])
+            loop = float(found["loop1"]) - float(found["loop0"])
+        except (KeyError, ValueError):
+            raise BenchError(f"{name}: no delays measured") from None
+        if not abs(line) > 0:
+            raise BenchError(f"{name}: the line cell's delay does not change between the two biases")
+        return abs(loop - line) / abs(line) * 100
+
     # core conversions
 
     def core_lines(self, vc, vbp, tf, stop_time, step, name, nodes, stop_at_done):
         return ["* vernier core conversion", *self.includes(True),
                 "xbias1 vc1 vbp1 vdd 0 vc_bias", "xbias2 vc2 vbp2 vdd 0 vc_bias",
                 f".param tf={tf:.6e}",
-                "vdd vdd 0 {vdd}", "vcore vddcore 0 {vdd}", f"vc1 vc1 0 {vc[0]:.6f}", f"vc2 vc2 0 {vc[1]:.6f}",
-                # starving pmos gates of the delay lines and of the seven other channels on each vbp
-                # (dll12: 15 cells of two 4u pmos, seven channels of 64u; dll11: 14 cells, seven channels of 208u),
-                # in 8 um fingers: as one device the load stops the operating point at the slow corner
-                "xload1 vdd vbp1 vdd vdd sg13_lv_pmos w=568u l=0.5u ng=71 as=193p ad=193p ps=1137u pd=1137u",
-                "xload2 vdd vbp2 vdd vdd sg13_lv_pmos w=1568u l=0.5u ng=196 as=533p ad=533p ps=3137u pd=3137u",
-                "xwire1 vbp1 0 cparasitic c=60f", "xwire2 vbp2 0 cparasitic c=60f",
-                "vclear clearsrc 0 pwl(0 {vdd} 0.2n {vdd} 0.23n 0)",
+                "vdd vdd 0 {vdd}", "vcore vddcore 0 {vdd}",
+                # each vc is held by its loop filter through a resistor of some 10 kohm (a time constant far
+                # longer than a conversion), as the pump holds it between corrections, so the core's own kick on it
+                # shows; the lines and seven more channels load the biases
+                f"vc1 vc1src 0 {vc[0]:.6f}", f"vc2 vc2src 0 {vc[1]:.6f}",
+                "xr1 vc1src vc1 0 rhigh w=0.5u l=5u", "xr2 vc2src vc2 0 rhigh w=0.5u l=5u",
+                "xf1 vc1 0 cap_cmim w=60u l=60u", "xf2 vc2 0 cap_cmim w=60u l=60u",
+                *LINE_LOADS,
+                *[f"xch{k} vc1 vbp1 vc2 vbp2 vdd 0 channel_load" for k in range(1, 8)],
+                f"vclear clearsrc 0 pwl(0 {{vdd}} {CLEAR_UNTIL:.3e} {{vdd}} {CLEAR_UNTIL + 30 * PS:.4e} 0)",
                 "varm armsrc 0 {vdd}",
                 f"vstart startsrc 0 pwl(0 0 {START_AT:.4e} 0 {START_AT + 30 * PS:.4e} {{vdd}})",
                 f"vstop stopsrc 0 pwl(0 0 {{{START_AT:.4e}+tf}} 0 {{{START_AT + 30 * PS:.4e}+tf}} {{vdd}})",
@@ -224,20 +282,42 @@ class Bench:
                 "xcore start stop arm clear vc1 vbp1 vc2 vbp2 fastclk started done vddcore 0 vernier_core",
                 "xfastclkload fastclkin fastclk vdd 0 sg13g2_buf_1", "xstartedload startedin started vdd 0 sg13g2_buf_1",
                 "xdoneload donein done vdd 0 sg13g2_buf_1",
-                # latch states at power-up, without which the operating point fails at the slow corner
-                ".nodeset v(xcore.xslow.xed.q)=0 v(xcore.xslow.xed.qb)={vdd} v(xcore.xfast.xed.q)=0 "
-                f"v(xcore.xfast.xed.qb)={{vdd}} v(started)=0 v(xcore.faststarted)=0 v(done)=0 "
-                f"v(vbp1)={vbp[0]:.4f} v(vbp2)={vbp[1]:.4f}",
+                ".ic " + " ".join(f"v({node})={level * self.vdd:.4f}" for node, level in LATCHES.items())
+                + f" v(vbp1)={vbp[0]:.5f} v(vbp2)={vbp[1]:.5f}",
                 ".control", f"stop when v(done) > {self.vdd / 2:.3f}" if stop_at_done else "*", f"tran {step} {stop_time / PS:.0f}p",
                 f"wrdata {name}.dat {' '.join(f'v({node})' for node in nodes)} i(vcore)", ".endc", ".end"]
 
     def conversion(self, bias, tf, stop_time, name, step="2p", stop_at_done=True):
-        nodes = ["xcore.slow", "xcore.fast", "done", "vbp1", "vbp2", "xcore.xslow.xa.n1", "xcore.xfast.xa.n1"]
+        nodes = ["xcore.slow", "xcore.fast", "done", "vbp1", "vbp2", "xcore.xslow.xa.n1", "xcore.xfast.xa.n1",
+                 "vc1", "vc2"]
         self.run(name, self.core_lines(*bias, tf, stop_time, step, name, nodes, stop_at_done))
         w = self.waves(name, nodes + ["icore"])
         slow, fast, done = self.rises(w["xcore.slow"]), self.rises(w["xcore.fast"]), self.rises(w["done"])
-        fingerprint = np.array([w[node][1][0] for node in nodes[3:]])
-        return {"slow": slow, "fast": fast, "done": done, "fingerprint": fingerprint, "supply": w["icore"]}
+        fingerprint = np.array([w[node][1][0] for node in nodes[3:7]])
+        return {"slow": slow, "fast": fast, "done": done, "fingerprint": fingerprint, "supply": w["icore"],
+                "biases": {node: w[node] for node in ("vc1", "vbp1", "vc2", "vbp2")}}
+
+    @staticmethod
+    def disturbance(result):
+        """Largest excursion of each bias from its value at the start edge, until done or the end of the run."""
+        end = result["done"][0] if result["done"].size else np.inf
+        figures = {}
+        for node, (time, value) in result["biases"].items():
+            window = (time >= START_AT) & (time <= end)
+            if np.count_nonzero(window) < 2:
+                raise BenchError(f"no {node} samples during the conversion")
+            figures[node] = float(np.max(np.abs(value[window] - np.interp(START_AT, time, value))))
+        return figures
+
+    def static_current(self, result):
+        """Core supply current at rest, in the first part of the run while clear is still high."""
+        time, current = result["supply"]
+        window = (time >= 0.1e-9) & (time <= CLEAR_UNTIL)
+        if np.count_nonzero(window) < 2:
+            raise BenchError("no supply samples before the start edge")
+        # the solver's steps are uneven, so the mean is taken over time
+        span = time[window][-1] - time[window][0]
+        return -float(np.trapezoid(current[window], time[window]) / span)
 
     def energy(self, result):
         """Core supply energy from the start edge to done."""
@@ -272,22 +352,48 @@ class Bench:
         return lag
 
 
+def bisect(bench, bias, reference, low, high, steps, below, stop_time, tag):
+    """Tf at the boundary where the code changes from below to below + 1, by bisection between low and high."""
+    seen = set()
+    for step in range(steps):
+        tf = (low + high) / 2
+        name = f"{tag}_{step}"
+        result = bench.conversion(bias, tf, stop_time, name, step="5p", stop_at_done=below > 1)
+        bench.check_fingerprint(result, reference, name)
+        code = bench.code(result)
+        if code == 0:
+            raise BenchError(f"{name}: code 0 at Tf = {tf / PS:.2f} ps")
+        seen.add(code is not None and code <= below)
+        if code is not None and code <= below:
+            low = tf
+        else:
+            high = tf
+    if len(seen) != 2:
+        raise BenchError(f"the boundary of codes {below} and {below + 1} lies outside the bisection window")
+    return (low + high) / 2
+
+
 def main():
     bench = Bench()
     vc, delays, errors, trim_vbp = bench.trim()
     print(f"vc1_v = {vc[0]:.5f}")
     print(f"vc2_v = {vc[1]:.5f}")
+    print(f"vc1_headroom_v = {bench.vdd - vc[0]:.5f}")
+    print(f"vc2_headroom_v = {bench.vdd - vc[1]:.5f}")
     print(f"line1_delay_ps = {delays[0] / PS:.3f}")
     print(f"line2_delay_ps = {delays[1] / PS:.3f}")
     if not bench.sample:
         print(f"static_phase_error1_ps = {errors[0] / PS:.3f}")
         print(f"static_phase_error2_ps = {errors[1] / PS:.3f}")
+        print(f"dll1_static_error_ps = {abs(errors[0]) / PS:.3f}")
+        print(f"dll2_static_error_ps = {abs(errors[1]) / PS:.3f}")
+        print(f"replica_error_pct = {bench.replica(vc):.3f}")
     tau1 = delays[0] / 12
 
     # a short conversion gives the loop period and a first LSB
     short_tf = 2.75 * NOMINAL_LSB
     bias = (vc, trim_vbp)
-    short = bench.conversion(bias, short_tf, START_AT + 25e-9, "conversion_short")
+    short = bench.conversion(bias, short_tf, START_AT + 25e-9, "conversion_short", step="5p")
     reference = short["fingerprint"]
     print(f"bias_shift_uv = {np.max(np.abs(reference[:2] - np.array(trim_vbp))) * 1e6:.3f}")
     code_short = bench.code(short)
@@ -299,6 +405,7 @@ def main():
     print(f"code_short = {code_short}")
     print(f"slow_period_ps = {period / PS:.1f}")
     print(f"fast_period_ps = {(short['fast'][1] - short['fast'][0]) / PS:.1f}")
+    print(f"core_static_ua = {bench.static_current(short) / 1e-6:.3f}")
     print(f"energy_short_pj = {bench.energy(short) / 1e-12:.3f}")
 
     # a conversion that must pass every cycle up to code 12
@@ -307,9 +414,9 @@ def main():
     # on which the run stops, after the last of them
     if not guess > TAU1 / MOST_CROSSINGS:
         raise BenchError(f"the fast edge gains {guess / PS:.2f} ps a passage, too little to cover the phase step")
-    crossings_needed = max(CROSSINGS, int(np.ceil(TAU1 / guess)) + 2)
+    crossings_needed = int(np.ceil(TAU1 / guess)) + 2
     top_tf = first_gain + (crossings_needed + 0.5) * guess
-    top = bench.conversion(bias, top_tf, short["slow"][0] + (crossings_needed + 2.5) * period, "conversion_top")
+    top = bench.conversion(bias, top_tf, short["slow"][0] + (crossings_needed + 2.5) * period, "conversion_top", step="5p")
     bench.check_fingerprint(top, reference, "conversion_top")
     lag_top = bench.lags(top, crossings_needed)
     steps = np.concatenate((-np.diff(lag_top), -np.diff(lag_short)))
@@ -317,6 +424,7 @@ def main():
     print(f"top_tf_ps = {top_tf / PS:.1f}")
     if bench.code(top) is not None:
         print(f"code_top = {bench.code(top)}")
+        print(f"energy_top_pj = {bench.energy(top) / 1e-12:.3f}")
     print(f"decrement_min_ps = {np.min(steps) / PS:.3f}")
     print(f"decrement_max_ps = {np.max(steps) / PS:.3f}")
     print(f"core_lsb_ps = {lsb / PS:.3f}")
@@ -328,33 +436,21 @@ def main():
         print(f"run_s = {time.monotonic() - bench.started:.1f}")
         return
 
+    for node, value in bench.disturbance(top).items():
+        print(f"{node}_disturbance_mv = {value / 1e-3:.4f}")
+
     # arbiter threshold by bisection of the boundary between codes 1 and 2
-    low, high = first_gain - BISECTION_HALF_WINDOW, first_gain + BISECTION_HALF_WINDOW
-    outcomes = set()
-    for step in range(BISECTION_STEPS):
-        tf = (low + high) / 2
-        name = f"bisection_{step}"
-        result = bench.conversion(bias, tf, short["slow"][0] + 0.45 * period, name, step="5p", stop_at_done=False)
-        bench.check_fingerprint(result, reference, name)
-        code = bench.code(result)
-        if code == 0:
-            raise BenchError(f"{name}: code 0 at Tf = {tf / PS:.2f} ps")
-        outcomes.add(code == 1)
-        if code == 1:
-            low = tf
-        else:
-            high = tf
-    if len(outcomes) != 2:
-        raise BenchError("the boundary of codes 1 and 2 lies outside the bisection window")
-    threshold = (low + high) / 2 - first_gain
+    boundary = bisect(bench, bias, reference, first_gain + THRESHOLD_WINDOW[0], first_gain + THRESHOLD_WINDOW[1],
+                      BISECTION_STEPS, 1, short["slow"][0] + 0.45 * period, "bisection")
+    threshold = boundary - first_gain
     print(f"arbiter_threshold_ps = {threshold / PS:.3f}")
 
     # code density over one phase step: code 1 ends at the threshold plus the first cycle's gain, and each
     # later code one decrement further
     cycles = np.concatenate(([first_gain], -np.diff(lag_top)))
     try:
-        widths = np.diff(density.bin_edges(cycles, threshold, tau1))
-        values = density.dnl(density.filtered_widths(widths, lsb), lsb)
+        edges = density.bin_edges(cycles, threshold, tau1)
+        values = density.dnl(density.filtered_widths(np.diff(edges), lsb), lsb)
         worst = density.largest(values)
     except density.DensityError as error:
         raise BenchError(f"code density: {error}") from None
@@ -364,6 +460,14 @@ def main():
         json.dump(record, handle, indent=1)
     print(f"codes_in_step = {values.size}")
     print(f"core_dnl_lsb = {worst:.4f}")
+
+    # the eleventh bin edge, where the last bin of the step is decided: predicted from the crossings, then
+    # found by a bisection of its own
+    predicted = threshold + float(np.sum(cycles[:11]))
+    found = bisect(bench, bias, reference, predicted - EDGE11_HALF_WINDOW, predicted + EDGE11_HALF_WINDOW,
+                   EDGE11_STEPS, 11, short["slow"][0] + 12.5 * period, "edge11")
+    print(f"edge11_predicted_ps = {(predicted - tau1) / PS:.3f}")
+    print(f"edge11_error_ps = {(found - tau1) / PS:.3f}")
     print(f"decks = {bench.decks}")
     print(f"run_s = {time.monotonic() - bench.started:.1f}")
 

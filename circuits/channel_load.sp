@@ -1,13 +1,18 @@
-* bias load of one vernier channel, starving devices only (design review R5: the other channels' load)
-* each device stands for several eight-finger loop_cell starving devices, drawn as fingers so that the gate area
-* and the junctions add up
+* bias load of one further vernier channel: its starving gates and its decoupling on each bias
+* The starving devices idle with their drains near the rails, so their gates are drawn with source and drain
+* tied to the rail. Each copy is the line cell's own device, because a device of many fingers has less gate
+* capacitance than as many single cells.
 .subckt channel_load vc1 vbp1 vc2 vbp2 vdd vss
 
-* one loop_cell on the dll-1 bias: fast cell a
-xmn1 vss vc1 vss vss sg13_lv_nmos w=32u l=0.5u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u $ two 16u/0.5u starving nmos
-xmp1 vdd vbp1 vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=21.76p ad=21.76p ps=138.88u pd=138.88u $ two 32u/0.5u starving pmos
+* dll-1 bias: fast cell b and the first cell of the close chain
+xmn1 vss vc1 vss vss sg13_lv_nmos w=4.4u l=1.4u ng=4 m=18 as=1.496p ad=1.496p ps=11.52u pd=11.52u $ 18 copies of the cell's starving nmos, 110.9 um2 as in one core
+xmp1 vdd vbp1 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=8 m=18 as=3.4p ad=3.4p ps=25.44u pd=25.44u $ 18 copies of the starving pmos, 90 um2
+xcn1 vc1 vss cap_cmim w=30u l=30u
+xcp1 vbp1 vdd cap_cmim w=30u l=30u
 
-* three loop_cells on the dll-2 bias (both slow cells, fast cell b) and the two edge detectors' delay_cells
-xmn2 vss vc2 vss vss sg13_lv_nmos w=104u l=0.5u ng=52 as=35.36p ad=35.36p ps=243.36u pd=243.36u $ six 16u/0.5u and four 2u/0.5u starving nmos
-xmp2 vdd vbp2 vdd vdd sg13_lv_pmos w=208u l=0.5u ng=52 as=70.72p ad=70.72p ps=451.36u pd=451.36u $ six 32u/0.5u and four 4u/0.5u starving pmos
+* dll-2 bias: five loop cells, both regenerators and the second cell of the close chain
+xmn2 vss vc2 vss vss sg13_lv_nmos w=4.4u l=1.4u ng=4 m=86 as=1.496p ad=1.496p ps=11.52u pd=11.52u $ 86 copies, 529.8 um2 as in one core
+xmp2 vdd vbp2 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=8 m=86 as=3.4p ad=3.4p ps=25.44u pd=25.44u $ 86 copies, 430 um2
+xcn2 vc2 vss cap_cmim w=30u l=30u
+xcp2 vbp2 vdd cap_cmim w=30u l=30u
 .ends channel_load

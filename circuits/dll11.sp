@@ -1,25 +1,22 @@
 * delay-locked line of 11 cells, locked to one reference period
 .subckt dll11 clk rstn vc vbp ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 vdd vss
 
-* two dummy cells in front, so that the reference edge has the shape of a tap edge,
-* and one behind the last tap
-xdpre clk lpre vc vbp vdd vss delay_cell
-xdin lpre lin vc vbp vdd vss delay_cell
-xd1 lin ph1 vc vbp vdd vss delay_cell
-xd2 ph1 ph2 vc vbp vdd vss delay_cell
-xd3 ph2 ph3 vc vbp vdd vss delay_cell
-xd4 ph3 ph4 vc vbp vdd vss delay_cell
-xd5 ph4 ph5 vc vbp vdd vss delay_cell
-xd6 ph5 ph6 vc vbp vdd vss delay_cell
-xd7 ph6 ph7 vc vbp vdd vss delay_cell
-xd8 ph7 ph8 vc vbp vdd vss delay_cell
-xd9 ph8 ph9 vc vbp vdd vss delay_cell
-xd10 ph9 ph10 vc vbp vdd vss delay_cell
-xd11 ph10 ph11 vc vbp vdd vss delay_cell
-xdout ph11 lout vc vbp vdd vss delay_cell
+* a dummy cell in front, so that the reference edge is a cell's edge, and one behind the last tap
+xdin clk lin vc vbpl vdd vss delay_cell
+xd1 lin ph1 vc vbpl vdd vss delay_cell
+xd2 ph1 ph2 vc vbpl vdd vss delay_cell
+xd3 ph2 ph3 vc vbpl vdd vss delay_cell
+xd4 ph3 ph4 vc vbpl vdd vss delay_cell
+xd5 ph4 ph5 vc vbpl vdd vss delay_cell
+xd6 ph5 ph6 vc vbpl vdd vss delay_cell
+xd7 ph6 ph7 vc vbpl vdd vss delay_cell
+xd8 ph7 ph8 vc vbpl vdd vss delay_cell
+xd9 ph8 ph9 vc vbpl vdd vss delay_cell
+xd10 ph9 ph10 vc vbpl vdd vss delay_cell
+xd11 ph10 ph11 vc vbpl vdd vss delay_cell
+xdout ph11 lout vc vbpl vdd vss delay_cell
 
 * tap loads, the pfd input stands in for it on lin and the last tap
-xlpre lnpre lpre vdd vss sg13g2_inv_1
 xl1 ln1 ph1 vdd vss sg13g2_inv_1
 xl2 ln2 ph2 vdd vss sg13g2_inv_1
 xl3 ln3 ph3 vdd vss sg13g2_inv_1
@@ -30,7 +27,6 @@ xl7 ln7 ph7 vdd vss sg13g2_inv_1
 xl8 ln8 ph8 vdd vss sg13g2_inv_1
 xl9 ln9 ph9 vdd vss sg13g2_inv_1
 xl10 ln10 ph10 vdd vss sg13g2_inv_1
-xcwpre lpre vss cparasitic c=2f
 xcwin lin vss cparasitic c=2f
 xcw1 ph1 vss cparasitic c=2f
 xcw2 ph2 vss cparasitic c=2f
@@ -46,12 +42,25 @@ xcw11 ph11 vss cparasitic c=2f
 xcwout lout vss cparasitic c=2f
 
 * loop
+* The channels' starving gates and decoupling on vc (about 59 pF) are the loop capacitance, so the line
+* takes two pumps.
 xpfd lin ph11 rstn up upb dn dnb vdd vss pfd
-xcp up upb dn dnb vc vdd vss charge_pump
-xcf vc vss cap_cmim w=60u l=60u $ 5.4 pF, with the eight channels' starving gates a loop gain slow against the lag of vbp (about 20 ns)
-xbias vc vbp vdd vss vc_bias
-xbias2 vc vbp vdd vss vc_bias $ a second bias doubles the current into vbp, which carries the eight channels' largest pmos load
-xmpre vc rstn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ holds vc at vdd (shortest delay) in reset, wide enough to charge the loop capacitance during the supply ramp
+xcp up upb dn dnb vc vdd vss charge_pump m=2
+
+* pmos bias: the line has its own, which follows vc within a few ns; vbp for the channels (about 47 pF)
+* settles with a time constant of 50 to 80 ns
+* The locked edge depends on vbp about as much as on vc (25 ps/mV for the 12-cell line), so on one shared
+* vbp the loop overshot by 390 ps and did not lock in 450 ns (dll2_lock at ff_1v32_m20). Note that the two
+* vc_bias copies differ by their mismatch, which moves the channels' delay against the line's.
+xbiasl vc vbpl vdd vss vc_bias
+xbias vc vbp vdd vss vc_bias m=6 $ 6 in parallel, so that the channels' vbp settles within the lock wait
+
+* preset to the shortest delay while rstn is low
+xrstb rstb rstn vdd vss sg13g2_inv_1
+xmpre vc rstn vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u $ charges vc to vdd during the supply ramp; long, to keep its leakage off the lock
+xmbprel vbpl rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ vbp would start at vdd after power-up, where the line carries no edge
+xmbpre vbp rstb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xcwvc vc vss cparasitic c=10f
+xcwvbpl vbpl vss cparasitic c=5f
 xcwvbp vbp vss cparasitic c=10f
 .ends dll11

@@ -3,7 +3,7 @@
 + ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 vdd vss
 
 * reference clock to both lines
-xclkbuf clk_line clk vdd vss sg13g2_buf_4 $ drives both input dummy cells and their wires
+xclkbuf clk_line clk vdd vss sg13g2_buf_4 $ drives the input cell of each line and their wires
 xcwclk clk_line vss cparasitic c=8f
 
 xdll1 clk_line rstn vc1 vbp1 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 vdd vss dll12

@@ -1,55 +1,50 @@
-* one vernier loop: capture latch, merge gate, two replica cells, pulse regenerator
-.subckt vernier_loop hit arm run clear started out vca vbpa vcb vbpb vcw vbpw vdd vss
+* one vernier loop: capture, launch, three replica cells, pulse regenerator
+.subckt vernier_loop hit arm close run clear started out vcx vbpx vcr vbpr vdd vss
 
-* capture, first hit edge while armed
-* the set ends once started is high, so later hits are ignored until clear
-xnwindow hitlate hit vss vss sg13_lv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ slow fall, 200 to 270 ps window
-xpwindow hitlate hit vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ fast recovery
-xcwindow hitlate vss cap_cmim w=2.5u l=2.5u
-xready readyn hitlate arm startedb vdd vss sg13g2_nand3_1
-xreadyp ready readyn vdd vss sg13g2_inv_1
-xset setn hit ready vdd vss sg13g2_nand2_2
+* capture
+* ready is latched while hit is low, so a hit edge always meets a settled ready; a hit that comes while arm
+* is still rising is either taken whole or not at all
 xclr clearn clear vdd vss sg13g2_inv_1
+xreadyd readydn close arm startedb vdd vss sg13g2_nand3b_1
+xreadydp readyd readydn vdd vss sg13g2_inv_1
+xready ready readyd hit clearn vdd vss sg13g2_dllrq_1
+xset setn hit ready vdd vss sg13g2_nand2_2
 xst started setn startedb vdd vss sg13g2_nand2_1
 xsb startedb started clearn vdd vss sg13g2_nand2_1
 
-* launch pulse on the rising edge of started, long enough to cross both cells from rest
-xnlaunch startedlate started vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ launch pulse near the ring pulse width, so that the cells have low time before the first ring edge
-xplaunch startedlate started vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xclaunch startedlate vss cap_cmim w=3.6u l=3.6u
-xlaunch launchn started startedlate vdd vss sg13g2_nand2_1
+* launch: a short pulse on the rising edge of started sets the regenerator, whose dll-2 cell sets the width
+xlw1 lw1 started vdd vss sg13g2_inv_1
+xlw2 lw2 lw1 vdd vss sg13g2_inv_1
+xlw3 lw3 lw2 vdd vss sg13g2_inv_1
+xlw4 lw4 lw3 vdd vss sg13g2_inv_1
+xlw5 lw5 lw4 vdd vss sg13g2_inv_1
+xlw6 lw6 lw5 vdd vss sg13g2_inv_1
+xlw7 lw7 lw6 vdd vss sg13g2_inv_1
+xlaunch launch started lw7 vdd vss sg13g2_and2_1
 
 * ring
-xbn bn b vdd vss sg13g2_inv_2
-xm m bn vdd vss sg13g2_inv_1
-xed m run edge vcw vbpw vdd vss edge_detector
+* the cell that makes the two loops differ (x) sits second, so that it is driven by a loop cell as in its line;
+* in the first place, driven by the regenerator's sharp edge, it gave 41.3 ps a passage at tt for 37.9 ps
+xa pulse a vcr vbpr vdd vss loop_cell
+xb a b vcx vbpx vdd vss loop_cell
+xc b c vcr vbpr vdd vss loop_cell
+xed c launch run pulse vcr vbpr vdd vss edge_detector
 
-* ring delay, so that the cells rest between passages: at a 1.2 ns period the cells kept charge from one
-* passage to the next and the period fell by 35 ps a passage until the pulse died
-* the launch enters behind it, so that the first pulse, which finds the cells at rest, can be wider than the ring pulse
-xnd1 d1 edge vss vss sg13_lv_nmos w=1u l=0.8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 170 ps a stage at tt, for a loop period of 1.53 ns
-xpd1 d1 edge vdd vdd sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnd2 d2 d1 vss vss sg13_lv_nmos w=1u l=0.8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpd2 d2 d1 vdd vdd sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* tap loads on a and b, eight times the sg13g2_inv_1 and the 2 fF that load a line cell in the line; c is the
+* same in both loops and carries only the regenerator, which keeps the loop period short
+xtapan tapa a vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=8 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u $ eight inv_1 nmos, as copies like the loop cell
+xtapap tapa a vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=8 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u $ eight inv_1 pmos
+xtapbn tapb b vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=8 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u $ as xtapan
+xtapbp tapb b vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=8 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u $ as xtapap
+xcwa a vss cparasitic c=16f
+xcwb b vss cparasitic c=16f
+xcwc c vss cparasitic c=3f
 
-* merge launch and ring in front of cell a
-xd3 d3 d2 vdd vss sg13g2_inv_1
-xmerge merged d3 launchn vdd vss sg13g2_nand2_1
-xdrive pulse merged vdd vss sg13g2_buf_8
+* output to the arbiter, blocked once run falls
+xoutn outn c run vdd vss sg13g2_nand2_1
+xout out outn vdd vss sg13g2_inv_2
 
-xa pulse ab vca vbpa vdd vss loop_cell
-xb ab b vcb vbpb vdd vss loop_cell
-
-* output, blocked once run falls
-xrn runn run vdd vss sg13g2_inv_1
-xout out bn runn vdd vss sg13g2_nor2_2
-
-xcw1 launchn vss cparasitic c=0.5f
-xcw2 m vss cparasitic c=1f
-xcw8 merged vss cparasitic c=1f
-xcw3 pulse vss cparasitic c=3f
-xcw4 ab vss cparasitic c=3f
-xcw5 b vss cparasitic c=2f
-xcw6 edge vss cparasitic c=2f
-xcw7 bn vss cparasitic c=1f
+xcw1 pulse vss cparasitic c=3f
+xcw2 launch vss cparasitic c=0.5f
+xcw3 started vss cparasitic c=1f
 .ends vernier_loop

@@ -111,3 +111,148 @@ simulated; the logic cases bench now runs each of them.
      - Started is sampled on the first fastclk edge after clear; when it is low both loops are cleared and
        the channel re-armed without VALID.
      - Logic cases bench, orphan_stop row: a fast ring launched with no slow one raises orphan without VALID, the channel is armed again, and the next hit converts.
+
+Review of the first build
+-------------------------
+
+The whole circuit was built once and converted at typical. Its netlists, benches and logic were then read as
+at a design review, with the kit's mismatch data, single-device operating points, runs of the logic in Icarus
+and Verilator and short runs of the core at tt. Each case below is covered by a test or a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The static phase error of each DLL was +33 to +38 ps at ss and −32 to −38 ps at ff. The cascodes were
+       biased by an I·R drop across rhigh, which moves with the resistor corner and the temperature, so the
+       up cascode lost its headroom at ss and the mirrors ran in triode at ff, and up and dn differed by
+       about 20 %.
+     - serious
+     - Cascode bias from devices that track VDSsat, equal up and dn paths, no trim load on the detector's
+       reference input, compliance over the whole vc window.
+     - DLL rows from the whole bench at three corners. The vernier bench's pump search at every corner and
+       at the crossings, held at 3 ps by rows of the project's own.
+   * - R15
+     - At ss the loaded cell needed vc of 0.76 V (−20 C) and 0.88 V (85 C) against a 0.73 V ceiling, the
+       cell was switch-limited and vbp fell to 0.09 V.
+     - serious
+     - Wider switches in fingers, a wider pmos starving device and vc_bias diode, and a starving nmos sized
+       for vc near 0.5 to 0.6 V at lock.
+     - vc window rows of the project's own on the vernier bench at three corners, and the vernier bench at
+       the crossings.
+   * - R16
+     - The core LSB was 9 % high at ss, because the loop cell was not a scaled replica: its nodes carried
+       30 to 55 % less than the scale factor times the line cell's load, and its switches were single wide
+       devices with a lower threshold than the line cell's narrow ones.
+     - serious
+     - Every loop-cell device as fingers of the line cell's widths and every node loaded by exactly the
+       scale factor.
+     - lsb_mean and dnl at three corners, and the replica figure of the vernier bench.
+   * - R17
+     - The LSB sigma over mean was 0.235. The largest shares came from the starving devices at L = 0.5 um,
+       switches at minimum length, the ring-delay inverters and the ring gates.
+     - serious
+     - Starving devices matched by length and current, switches under 10 % of the delay, no fixed ring
+       delay, 1 um² or more on the gates of slow edges.
+     - lsb_sigma row (20 samples), and one draw of 20 more with another seed.
+   * - R18
+     - The launch pulse was a fixed RC and the ring delay used inverters at L = 0.8 um, whose drive moves
+       three times over the corners, so at ff and −20 C neither ring gave an edge.
+     - serious
+     - Launch width, ring delay and pulse reset from stages biased by DLL-2.
+     - Vernier bench at the crossings, whole bench at three corners.
+   * - R19
+     - The channel load left out each core's decoupling on each bias, so the benched loop gain was 2 to 2.5
+       times the real one, and the real lock would end near the lock wait.
+     - serious
+     - Each channel's decoupling in the channel load; pump current and lock wait set from the real load.
+     - DLL rows from the whole bench, and the lock-wait row of the project's own.
+   * - R20
+     - The whole-circuit code check fitted the LSB to the run's own codes and allowed a code of error, so
+       hits that all read code 1, or follow a doubled LSB, gave no error, and the busy count was checked on
+       busy hits only.
+     - serious
+     - Codes judged against the nominal LSB and arbiter threshold; the busy count checked on every hit.
+     - Unit tests with stuck codes, a doubled LSB and a busy count that rises on a plain hit; function and
+       function_sweep rows.
+   * - R21
+     - The vernier bench drove the core's biases at vc trimmed to lock but never checked vc against its
+       window, and searched the pump at the vc of the second trim step.
+     - moderate
+     - vc printed and held to its window by rows of the project's own; the pump search at the final vc.
+     - vc window rows at three corners.
+   * - R22
+     - A START arriving while arm rises was captured late, and Tf = 300 ps read code 5 with VALID where 9
+       is right.
+     - serious
+     - The capture's ready settles before the hit edge.
+     - Typical bench case: START 0.2 ns after the edge that raises arm, Tf = 300 ps, a right code or no VALID.
+   * - R23
+     - After a START with no STOP the fast capture stayed armed, and a hit 9 ns later launched the fast ring
+       against the stale slow pulse and gave VALID with code 7.
+     - serious
+     - The fast capture closes once a phase step has passed after the slow capture.
+     - Typical bench case: a hit 12 to 40 ns after a START with no STOP, expecting the timeout flag and no
+       VALID.
+   * - R24
+     - Two STARTs while busy counted once, because the flag was held in reset while the second arrived.
+     - moderate
+     - A toggle on START and an edge detector after the synchronizer.
+     - Logic cases bench, busy row of the project's own.
+   * - R25
+     - ``make codedensity`` stopped before printing the histogram whenever signoff returned failure.
+     - moderate
+     - The code density is printed whenever the bench completes, then signoff's status is returned.
+     - ``make codedensity`` at one corner.
+   * - R31
+     - The core deck's operating point hinged on the solver's path, so a corner or a sample could fail on the
+       bench, not on the circuit.
+     - moderate
+     - Every latch and bias node of the core deck starts from a state that does not depend on the solver.
+     - Every vernier run at three corners and the 20 mismatch samples.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - A negative error of the eleventh bin edge leaves a twelfth bin that is merged only below LSB/4, while
+       a positive one holds to LSB/2, so terms that add to −11.3 ps give an unmerged bin and a DNL of −0.70.
+     - serious
+     - The eleventh edge aimed at +4.7 ps, the centre of the window, by a fixed threshold offset; 3 ps static
+       phase error for each DLL.
+     - dnl row at three corners and the crossings, with the eleventh edge's error printed by the vernier bench.
+   * - R27
+     - Starving devices at the first plan's lengths gave 5.95 ps of period-difference sigma, 15.7 % of the LSB.
+     - serious
+     - Lengths set from the current by L√I, 4.5 ps in all.
+     - lsb_sigma row, 20 samples, and one draw of 20 more with another seed.
+   * - R28
+     - A replica test of delay within 1 % passes a loop cell whose LSB is 3 % high.
+     - moderate
+     - The test compares d(vc2) − d(vc1) of a loop cell with the line cell's, within 0.7 %.
+     - Replica figure of the vernier bench at three corners.
+   * - R29
+     - The run table added to 174 core-minutes, and about 209 with the faults, over 200.
+     - moderate
+     - Faults aimed at short benches; each run budgeted from a measured timepoint count.
+     - Each run's time and the total, recorded in the design notes.
+   * - R30
+     - Code 15 at a 1.8 ns loop period takes 27 ns, so the dead time is 47 to 57 ns.
+     - moderate
+     - Loop period capped at 1.6 ns, dead time stated as about 55 ns.
+     - Loop-period row of the project's own, dead time printed by the typical bench.

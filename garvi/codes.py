@@ -1,14 +1,24 @@
-import math
 from dataclasses import dataclass
 
 import numpy as np
 
 from garvi.waves import crossings, logic_levels
 
-OUTCOMES = ("code", "locked", "timeout", "overflow", "busy", "orphan")
+OUTCOMES = ("code", "busy", "arming", "locked", "timeout", "overflow", "orphan")
 FLAGS = ("overflow", "timeout", "orphan")
 SIGNALS = ("arm", "valid", "overflow", "timeout", "orphan", "busy0", "busy1", "busy2") + tuple(f"code{bit}" for bit in range(8))
 HIGHEST_CODE = 15
+BUSY_FULL = 7
+
+# nominal bins: LSB = T/132, and the threshold puts the eleventh edge 4.7 ps past tau1
+PERIOD = 5e-9
+LSB = PERIOD / 132
+THRESHOLD = 4.7e-12
+
+# A code is right when Tf lies in its nominal bin widened by MARGIN on each side. MARGIN is the error budget
+# of the eleventh edge about its aim (3.2 ps loop asymmetry, 2 ps threshold, 6 ps from the two static phase
+# errors, 3 ps replica tracking). It stays under LSB/2, so a code one off at a bin centre is an error.
+MARGIN = 14.2e-12
 
 
 class CodeError(ValueError):
@@ -17,9 +27,12 @@ class CodeError(ValueError):
 
 @dataclass(frozen=True)
 class Hit:
+    """A hit's first START time, its expected outcome, its Tf and the STARTs expected to count as busy."""
+
     time: float
     outcome: str
     tf: float | None = None
+    extra_starts: int = 0
 
 
 @dataclass(frozen=True)
@@ -29,6 +42,7 @@ class Verdict:
     flags: tuple
     busy_before: int
     busy_after: int
+    rearm: float | None
     problem: str | None
 
 
@@ -45,52 +59,40 @@ def johnson_count(bits):
     raise CodeError(f"{bits} is not a state of the Johnson counter")
 
 
-def fit_lsb(tf, codes):
-    """LSB fitted through the origin, least squares of tf = lsb * (code - 1/2)."""
-    tf, codes = _pairs(tf, codes)
-    if np.any(np.isnan(codes)):
-        raise CodeError("the fit takes valid codes only")
-    if np.any(codes < 1):
-        raise CodeError("codes start at 1")
-    centres = codes - 0.5
-    lsb = float(np.sum(tf * centres) / np.sum(centres * centres))
-    if lsb <= 0:
-        raise CodeError(f"fitted LSB {lsb:.4g} is not positive")
-    return lsb
+def bin_edge(code):
+    """Nominal upper edge of a code's bin in Tf."""
+    return THRESHOLD + code * LSB
 
 
-def is_code_error(tf, code, lsb):
-    """True when a hit has no valid code or its code is more than one off ceil(tf / lsb)."""
-    if not (np.isfinite(lsb) and lsb > 0):
-        raise CodeError(f"LSB must be a positive number, not {lsb!r}")
+def bin_centre(code):
+    """Nominal middle of a code's bin in Tf."""
+    return THRESHOLD + (code - 0.5) * LSB
+
+
+def right_codes(tf):
+    """Codes that a hit with this Tf may read: those whose nominal bin, widened by MARGIN, holds Tf.
+
+    Code 1 also takes every Tf below its bin, where the fast edge wins on the first passage.
+    """
     if tf is None or not np.isfinite(tf) or tf < 0:
         raise CodeError(f"Tf must be a number of zero or more, not {tf!r}")
-    if code is None:
-        return True
-    return abs(int(code) - math.ceil(tf / lsb)) > 1
+    return [code for code in range(1, HIGHEST_CODE + 1)
+            if (code == 1 or tf > bin_edge(code - 1) - MARGIN) and tf <= bin_edge(code) + MARGIN]
 
 
-def code_errors(tf, codes, lsb=None):
-    """Number of code errors, with the LSB fitted to the hits' own valid codes unless given."""
-    tf, codes = _pairs(tf, codes)
-    valid = ~np.isnan(codes)
-    if lsb is None:
-        if not np.any(valid):
-            return int(tf.size)
-        lsb = fit_lsb(tf[valid], codes[valid])
-    return sum(is_code_error(t, None if np.isnan(c) else int(c), lsb) for t, c in zip(tf, codes))
+def is_code_error(tf, code):
+    """True when a hit has no code or a code that its Tf does not allow."""
+    allowed = right_codes(tf)
+    return code is None or int(code) not in allowed
 
 
-def _pairs(tf, codes):
+def code_errors(tf, codes):
+    """Number of hits whose code is missing or not allowed by its Tf."""
     tf = np.asarray(tf, dtype=float)
-    codes = np.asarray([np.nan if code is None else code for code in codes], dtype=float)
-    if tf.ndim != 1 or tf.shape != codes.shape or tf.size == 0:
+    codes = list(codes)
+    if tf.ndim != 1 or tf.size == 0 or tf.size != len(codes):
         raise CodeError("tf and codes must be equal one-dimensional lists of one or more hits")
-    if not np.all(np.isfinite(tf)) or np.any(tf < 0):
-        raise CodeError("every Tf must be a finite number of zero or more")
-    if np.any(np.isinf(codes)):
-        raise CodeError("a code is not finite")
-    return tf, codes
+    return sum(is_code_error(t, c) for t, c in zip(tf, codes))
 
 
 def assess(hits, traces, vdd):
@@ -101,8 +103,14 @@ def assess(hits, traces, vdd):
     for hit in hits:
         if hit.outcome not in OUTCOMES:
             raise CodeError(f"unknown outcome {hit.outcome!r}, expected one of {', '.join(OUTCOMES)}")
-        if hit.outcome in ("code", "busy") and (hit.tf is None or not np.isfinite(hit.tf) or hit.tf < 0):
+        if hit.outcome in ("code", "busy", "arming") and (hit.tf is None or not np.isfinite(hit.tf) or hit.tf < 0):
             raise CodeError(f"hit at {hit.time:.6g} s expects a code and needs a Tf of zero or more")
+        if int(hit.extra_starts) != hit.extra_starts or hit.extra_starts < 0:
+            raise CodeError(f"hit at {hit.time:.6g} s: extra STARTs must be a whole number of zero or more")
+        if hit.outcome == "busy" and hit.extra_starts < 1:
+            raise CodeError(f"busy hit at {hit.time:.6g} s needs one or more extra STARTs")
+        if hit.outcome == "code" and hit.extra_starts:
+            raise CodeError(f"plain hit at {hit.time:.6g} s has extra STARTs")
     times = np.array([hit.time for hit in hits], dtype=float)
     if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
         raise CodeError("hit times must be finite and increasing")
@@ -132,8 +140,9 @@ def assess(hits, traces, vdd):
         middle = 0.5 * (rise + (later[0] if later.size else end))
         return johnson_count([level(f"code{bit}", middle)[0] for bit in range(8)])
 
-    # per window
-    windows = []
+    # Each hit owns the events from its START to the next hit's. The first also owns those before it, so
+    # that a VALID in the lock wait is caught.
+    verdicts = []
     for index, hit in enumerate(hits):
         low = start if index == 0 else hit.time
         high = hits[index + 1].time if index + 1 < len(hits) else end
@@ -141,24 +150,11 @@ def assess(hits, traces, vdd):
         def inside(events):
             return events[(events >= low) & (events < high)]
 
-        windows.append((hit, inside(valid_rises), {name: inside(flag_rises[name]) for name in FLAGS},
-                        inside(arm_rises), busy(hit.time), busy(high)))
-
-    # lsb from the run's own valid codes
-    fitted = []
-    for hit, valids, flags, _, _, _ in windows:
-        if hit.outcome in ("code", "busy") and valids.size == 1 and not any(flags[name].size for name in FLAGS):
-            try:
-                code = code_at(valids[0])
-            except CodeError:
-                continue
-            if 1 <= code <= HIGHEST_CODE:
-                fitted.append((hit.tf, code))
-    lsb = fit_lsb(*zip(*fitted)) if fitted else None
-
-    verdicts = []
-    for hit, valids, flags, arms, busy_before, busy_after in windows:
+        valids, flags, arms = inside(valid_rises), {name: inside(flag_rises[name]) for name in FLAGS}, inside(arm_rises)
         raised = tuple(name for name in FLAGS if flags[name].size)
+        later_arms = arms[arms > hit.time]
+        rearm = float(later_arms[0]) if later_arms.size else None
+        busy_before, busy_after = busy(hit.time), busy(high)
         code, problem = None, None
         if valids.size:
             try:
@@ -166,26 +162,31 @@ def assess(hits, traces, vdd):
             except CodeError as error:
                 problem = str(error)
         if problem is None:
-            problem = _outcome_problem(hit, valids, flags, raised, arms, code, busy_before, busy_after, lsb)
-        verdicts.append(Verdict(hit, code, raised, busy_before, busy_after, problem))
-    return verdicts, lsb
+            problem = _outcome_problem(hit, valids, flags, raised, arms, code)
+        if problem is None:
+            expected = min(BUSY_FULL, busy_before + int(hit.extra_starts))
+            if busy_after != expected:
+                problem = f"busy count went from {busy_before} to {busy_after}, expected {expected}"
+        verdicts.append(Verdict(hit, code, raised, busy_before, busy_after, rearm, problem))
+    return verdicts
 
 
-def _outcome_problem(hit, valids, flags, raised, arms, code, busy_before, busy_after, lsb):
+def _outcome_problem(hit, valids, flags, raised, arms, code):
     if valids.size > 1:
         return f"{valids.size} VALID pulses"
-    if hit.outcome in ("code", "busy"):
+    if hit.outcome in ("code", "busy") or (hit.outcome == "arming" and valids.size):
         if raised:
-            return f"flag {', '.join(raised)} raised"
+            return f"flag {', '.join(raised)} raised with VALID" if valids.size else f"flag {', '.join(raised)} raised"
         if code is None or not 1 <= code <= HIGHEST_CODE:
             return "no valid code"
-        if is_code_error(hit.tf, code, lsb):
-            return f"code {code} is more than one off {math.ceil(hit.tf / lsb)}"
-        if hit.outcome == "busy" and busy_after <= busy_before:
-            return f"busy count stayed at {busy_after}"
+        if is_code_error(hit.tf, code):
+            allowed = right_codes(hit.tf)
+            return f"code {code} where Tf allows {' or '.join(map(str, allowed)) or 'none'}"
         return None
     if valids.size:
         return f"VALID with code {code}"
+    if hit.outcome == "arming":
+        return None
     if hit.outcome == "locked":
         return f"flag {', '.join(raised)} raised" if raised else None
     if raised != (hit.outcome,):
@@ -216,5 +217,4 @@ def changed_repeats(verdicts, tolerance=5e-12):
 
 def judge(hits, traces, vdd):
     """Number of hits whose outcome differs from the expected one."""
-    verdicts, _ = assess(hits, traces, vdd)
-    return sum(verdict.problem is not None for verdict in verdicts)
+    return sum(verdict.problem is not None for verdict in assess(hits, traces, vdd))

@@ -7,6 +7,7 @@ module conversion_ctrl (
   input  logic [7:0] count,
   input  logic       overflow,
   input  logic       orphan,
+  input  logic       launched,
   output logic       arm,
   output logic       clear,
   output logic [7:0] code,
@@ -17,7 +18,10 @@ module conversion_ctrl (
   output logic [2:0] busy_count
 );
 
-  localparam int LockCycles = 128;
+  // Reference cycles from reset release to the first arm. It must cover the
+  // later DLL lock time plus a quarter, or the first hits see an unlocked LSB.
+  localparam int LockCycles = 100;
+  localparam int LockWidth = $clog2(LockCycles + 1);
   // Sixteen passages at the 1.84 ns loop period of the slow corner, launch and
   // synchronizer included, take up to 41 ns from START; the timeout must come later.
   localparam logic [3:0] TimeoutCycles = 4'd8;
@@ -28,11 +32,12 @@ module conversion_ctrl (
   state_t     state;
   logic [1:0] reset_sync;
   logic       reset_n;
-  logic [7:0] lock_count;
+  logic [LockWidth-1:0] lock_count;
   logic       locked;
-  logic       started_meta, done_meta, orphan_meta, overflow_meta, extra_meta;
-  logic       started_sync, done_sync, orphan_sync, overflow_sync, extra_sync;
-  logic       extra_start, extra_ack, extra_reset_n, busy_window;
+  logic       started_meta, done_meta, orphan_meta, overflow_meta, busy_meta, launched_meta;
+  logic       started_sync, done_sync, orphan_sync, overflow_sync, busy_sync, launched_sync;
+  logic       stop_lost, stray, finished, timed_out;
+  logic       busy_toggle, busy_seen, busy_edge, busy_window;
   logic       enable, enable_latched, gclk;
   logic [3:0] timer;
 
@@ -46,13 +51,13 @@ module conversion_ctrl (
   assign reset_n = reset_sync[1];
 
   // lock wait
-  assign locked = lock_count == 8'(LockCycles);
+  assign locked = lock_count == LockWidth'(LockCycles);
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n)
       lock_count <= '0;
     else if (!locked)
-      lock_count <= lock_count + 8'd1;
+      lock_count <= lock_count + 1'b1;
 
   // synchronizers
   always_ff @(posedge clk or negedge reset_n)
@@ -61,39 +66,53 @@ module conversion_ctrl (
       {done_sync, done_meta}       <= '0;
       {orphan_sync, orphan_meta}   <= '0;
       {overflow_sync, overflow_meta} <= '0;
-      {extra_sync, extra_meta}     <= '0;
+      {busy_sync, busy_meta}       <= '0;
+      {launched_sync, launched_meta} <= '0;
     end else begin
       {started_sync, started_meta} <= {started_meta, started};
       {done_sync, done_meta}       <= {done_meta, done};
       {orphan_sync, orphan_meta}   <= {orphan_meta, orphan};
       {overflow_sync, overflow_meta} <= {overflow_meta, overflow};
-      {extra_sync, extra_meta}     <= {extra_meta, extra_start};
+      {busy_sync, busy_meta}       <= {busy_meta, busy_toggle};
+      {launched_sync, launched_meta} <= {launched_meta, launched};
     end
 
   // START while busy
-  // The core ignores a START edge while its capture latch holds the first one
-  // or while the loops are flushed. The edge itself clocks this flag, because a
-  // hit pulse can be shorter than a clk period.
-  assign busy_window   = started | (state == FLUSH);
-  assign extra_reset_n = reset_n & ~extra_ack;
+  // The core ignores a START while its capture latch holds one or while the
+  // loops are flushed. Each such START flips a toggle, clocked by the edge
+  // itself because a hit can be shorter than a clk period, and every change of
+  // the synchronized toggle is counted, so STARTs a few cycles apart all count.
+  assign busy_window = started | (state == FLUSH);
 
-  always_ff @(posedge start or negedge extra_reset_n)
-    if (!extra_reset_n)
-      extra_start <= 1'b0;
+  always_ff @(posedge start or negedge reset_n)
+    if (!reset_n)
+      busy_toggle <= 1'b0;
     else if (busy_window)
-      extra_start <= 1'b1;
+      busy_toggle <= ~busy_toggle;
+
+  assign busy_edge = busy_sync ^ busy_seen;
 
   // clock gate
   // The gated clock also runs through reset and the lock wait. With it stopped
   // there, a two-state simulator never applies the asynchronous reset, and clear
   // stays low while the DLLs lock.
-  assign enable = state != IDLE || started_sync || done_sync || orphan_sync || overflow_sync || extra_sync || extra_ack;
+  assign enable = state != IDLE || started_sync || done_sync || orphan_sync || overflow_sync || busy_edge;
 
   always_latch
     if (!clk)
       enable_latched = enable;
 
   assign gclk = clk & enable_latched;
+
+  // START with no STOP
+  // On the first clk edge in CONVERT, launched_sync holds a sample taken one
+  // clk period after started was already high. A real STOP has launched the
+  // fast loop long before that, so a loop not yet launched means the STOP was
+  // lost. A later STOP would pair with the stale slow pulse, so done, overflow
+  // and orphan are then ignored until the timeout.
+  assign stop_lost = state == CONVERT && timer == 4'd0 && !launched_sync;
+  assign finished  = !stray && !stop_lost && (orphan_sync || done_sync || overflow_sync);
+  assign timed_out = state == CONVERT && timer == TimeoutCycles - 4'd1;
 
   // conversion sequence
   always_ff @(posedge gclk or negedge reset_n)
@@ -107,6 +126,7 @@ module conversion_ctrl (
       overflow_flag <= 1'b0;
       timeout_flag  <= 1'b0;
       orphan_flag   <= 1'b0;
+      stray         <= 1'b0;
     end else begin
       case (state)
         LOCK:
@@ -119,22 +139,26 @@ module conversion_ctrl (
         IDLE, CONVERT:
           // an overflow ends the conversion as done does, so that a long Tf never
           // reaches the timeout, which is kept for a START with no STOP
-          if (orphan_sync || done_sync || overflow_sync || (state == CONVERT && timer == TimeoutCycles - 4'd1)) begin
+          if (finished || timed_out) begin
             state <= FLUSH;
             arm   <= 1'b0;
             clear <= 1'b1;
             timer <= '0;
-            if (orphan_sync)
+            stray <= 1'b0;
+            if (!finished)
+              timeout_flag <= 1'b1;
+            else if (orphan_sync)
               orphan_flag <= 1'b1;
             else if (done_sync || overflow_sync) begin
               code          <= count;
               valid         <= ~overflow;
               overflow_flag <= overflow;
-            end else
-              timeout_flag <= 1'b1;
-          end else if (state == CONVERT)
+            end
+          end else if (state == CONVERT) begin
             timer <= timer + 4'd1;
-          else if (started_sync) begin
+            if (stop_lost)
+              stray <= 1'b1;
+          end else if (started_sync) begin
             state <= CONVERT;
             timer <= '0;
           end
@@ -159,11 +183,11 @@ module conversion_ctrl (
   // busy count, saturating
   always_ff @(posedge gclk or negedge reset_n)
     if (!reset_n) begin
-      extra_ack  <= 1'b0;
+      busy_seen  <= 1'b0;
       busy_count <= '0;
     end else begin
-      extra_ack <= extra_sync;
-      if (extra_sync && !extra_ack && busy_count != 3'd7)
+      busy_seen <= busy_sync;
+      if (busy_edge && busy_count != 3'd7)
         busy_count <= busy_count + 3'd1;
     end
 

@@ -7,7 +7,7 @@ module garvi_logic (
 );
 
   logic       clk, rstn, start, started, done, fastclk;
-  logic       arm, clear, overflow, orphan;
+  logic       arm, clear, overflow, orphan, launched;
   logic [7:0] count, code;
   logic       valid, overflow_flag, timeout_flag, orphan_flag;
   logic [2:0] busy_count;
@@ -20,7 +20,8 @@ module garvi_logic (
     .started,
     .count,
     .overflow,
-    .orphan
+    .orphan,
+    .launched
   );
 
   conversion_ctrl control (
@@ -32,6 +33,7 @@ module garvi_logic (
     .count,
     .overflow,
     .orphan,
+    .launched,
     .arm,
     .clear,
     .code,

@@ -4,7 +4,8 @@ module johnson_counter (
   input  logic       started,
   output logic [7:0] count,
   output logic       overflow,
-  output logic       orphan
+  output logic       orphan,
+  output logic       launched
 );
 
   logic last_stage_n;
@@ -33,5 +34,12 @@ module johnson_counter (
       orphan <= 1'b0;
     else if (!started)
       orphan <= 1'b1;
+
+  // first fastclk edge since clear
+  always_ff @(posedge count[0] or posedge clear)
+    if (clear)
+      launched <= 1'b0;
+    else
+      launched <= 1'b1;
 
 endmodule
