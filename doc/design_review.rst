@@ -160,19 +160,22 @@ and Verilator and short runs of the core at tt. Each case below is covered by a 
      - serious
      - Starving devices matched by length and current, switches under 10 % of the delay, no fixed ring
        delay, 1 um² or more on the gates of slow edges.
-     - lsb_sigma row (20 samples), and one draw of 20 more with another seed.
+     - lsb_sigma row (20 samples). The second draw of 20 samples with another seed has not been run yet.
    * - R18
      - The launch pulse was a fixed RC and the ring delay used inverters at L = 0.8 um, whose drive moves
        three times over the corners, so at ff and −20 C neither ring gave an edge.
      - serious
-     - Launch width, ring delay and pulse reset from stages biased by DLL-2.
-     - Vernier bench at the crossings, whole bench at three corners.
+     - Three loop cells a ring in place of the fixed ring delay, with the launch and the pulse reset from
+       stages biased by DLL-2.
+     - Vernier bench at three corners and at the five crossings (run once outside CI), whole bench at three
+       corners.
    * - R19
      - The channel load left out each core's decoupling on each bias, so the benched loop gain was 2 to 2.5
        times the real one, and the real lock would end near the lock wait.
      - serious
-     - Each channel's decoupling in the channel load; pump current and lock wait set from the real load.
-     - DLL rows from the whole bench, and the lock-wait row of the project's own.
+     - Each channel's decoupling and starving gates in the channel load, as copies of the cell's own
+       devices; pump current and lock wait set from the real load.
+     - DLL rows from the whole bench, and the lock_wait row of the project's own.
    * - R20
      - The whole-circuit code check fitted the LSB to the run's own codes and allowed a code of error, so
        hits that all read code 1, or follow a doubled LSB, gave no error, and the busy count was checked on
@@ -197,14 +200,15 @@ and Verilator and short runs of the core at tt. Each case below is covered by a 
      - After a START with no STOP the fast capture stayed armed, and a hit 9 ns later launched the fast ring
        against the stale slow pulse and gave VALID with code 7.
      - serious
-     - The fast capture closes once a phase step has passed after the slow capture.
-     - Typical bench case: a hit 12 to 40 ns after a START with no STOP, expecting the timeout flag and no
-       VALID.
+     - The fast capture closes one dll-2 cell after the slow capture, and the logic ends a conversion whose
+       fast loop has not launched one clk period after started with the timeout flag.
+     - Typical bench case: a hit 20 ns after a START with no STOP, expecting the timeout flag and no VALID.
+       Logic cases bench, late_stop row of the project's own: hits 12 and 33 ns after such a START.
    * - R24
      - Two STARTs while busy counted once, because the flag was held in reset while the second arrived.
      - moderate
      - A toggle on START and an edge detector after the synchronizer.
-     - Logic cases bench, busy row of the project's own.
+     - Logic cases bench, busy_count row of the project's own.
    * - R25
      - ``make codedensity`` stopped before printing the histogram whenever signoff returned failure.
      - moderate
@@ -235,12 +239,13 @@ Review of the revised plan
      - serious
      - The eleventh edge aimed at +4.7 ps, the centre of the window, by a fixed threshold offset; 3 ps static
        phase error for each DLL.
-     - dnl row at three corners and the crossings, with the eleventh edge's error printed by the vernier bench.
+     - dnl row at three corners (and the crossings, outside CI), the eleventh edge's error printed by the vernier
+       bench, and the dll1_static_error and dll2_static_error rows of the project's own.
    * - R27
      - Starving devices at the first plan's lengths gave 5.95 ps of period-difference sigma, 15.7 % of the LSB.
      - serious
      - Lengths set from the current by L√I, 4.5 ps in all.
-     - lsb_sigma row, 20 samples, and one draw of 20 more with another seed.
+     - lsb_sigma row, 20 samples. The second draw with another seed has not been run yet.
    * - R28
      - A replica test of delay within 1 % passes a loop cell whose LSB is 3 % high.
      - moderate

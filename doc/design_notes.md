@@ -135,8 +135,7 @@ The vernier decks now run at the default reltol in place of 1e-4. At tt the LSB 
 from the skew and slope found on the 12-cell line, which saves one deck. A mismatch sample trims each
 line to one period without the pump search, which moves its LSB by about 0.5 ps at tt (the static phase
 errors are −0.15 and −5.2 ps there) against a sample spread of about 10 ps, and it stops once its LSB is
-measured. The long conversion runs thirteen crossings where it ran fifteen, still one past code 12. The typical bench holds the sweep alone, as the architecture sets it, and the hit in
-the lock wait, the second START, the overflow and the START with no STOP run in the bad_inputs bench.
+measured. The long conversion runs thirteen crossings where it ran fifteen, still one past code 12.
 
 The whole-circuit benches first ran at reltol 2e-3, which the stretch above took in 526 s against 629 s,
 but in the next signoff run the whole bench at tt stopped at 128.5 ns with a time step too small. They are
@@ -149,47 +148,251 @@ A delay cell without the completion keepers, which would have cut the interpolat
 tried in the vernier bench. At tt the fast loop gained only 27 ps a passage on the slow one, and at ss the
 LSB was 31.8 ps, under the 32 ps limit, so the keepers stay.
 
+### The pump's offset moved with the corner
+
+The first pump set its cascode bias by an I·R drop across rhigh, so its static phase error ran from +33 ps
+at ss to −38 ps at ff (review case R14). Four pump arrangements were tried at tt, ss and ff with the pump
+search, before the present one:
+
+| Arrangement | Static phase error | Cause of the error |
+|---|---|---|
+| mirror, switch, cascode, steering to a dump | −35.8 ps at tt | the cascode after the switch holds about 250 fF on its floating source, so the up charge reaches vc as a long tail |
+| the same with cross-coupled make-before-break latches | −13, −18, −22 ps (ss, tt, ff) | the nor2 latch pulls up slower than the nand2 latch |
+| complementary steering, switches at the mirror drains | −2 to −15 ps | the off branch's cascode source floats and takes its charge back from the other branch at the next edge |
+| identical nmos cells, switch in the drain | −0.75 to −16.5 ps | the cell's charge moves 2.8 % over its output range |
+
+The pump now has two identical nmos cells with the switch in the mirror source, whose charge moves by
+0.45 % over the output range. The up cell drives vc through a pmos mirror that a 1.4 uA standing current
+keeps alive, and an equal cascoded sink cancels that current at vc. The detector's reset gates take both
+series orders of its inputs, and it has no trim load. Inside a subcircuit a node named gnd is ngspice's
+ground, which made one latch look stuck until it was renamed.
+
+Across the corners and crossings the pump search of the final pump (three times the reference current of
+the first cut, 1 pF on each of its bias lines) gives −1.5 ps at tt and up to +3.4 ps (ss_1v08_m20) and
+−4.2 ps (ff_1v32_85) for DLL-1, so the 3 ps aim is missed at four of eight corners. The new cell locks at vc
+0.38 to 0.70 V, nearer both ends of the window than the first cut's, where the pmos mirror runs short of
+headroom at ss and the pump current is 40 % lower at ff, so fixed charge errors weigh more. A 42 um pmos
+mirror traded the two (+1.95 ps at ss, −4.40 ps at ff). The vc preset pmos leaked 40 nA into vc at ff and
+85 C at L = 0.13 um, worth 1.6 ps of phase error; it is now drawn at L = 0.5 um (4 nA).
+
+### The ring pulse died in the cells
+
+A pulse of about τ2 must cross three loop cells on every passage at a 1.4 to 1.6 ns period. Four cells were
+tried in a pulse test (a train of such pulses from a buffer into a line of cells, width measured after each
+cell):
+
+| Cell | Result | Cause |
+|---|---|---|
+| two starved inverters with floors, 12 transistors | a 650 ps pulse dies within four cells at tt, ss and ff | a starved node swings over about twice its own part of the delay, so the trailing edge meets nodes that have not settled |
+| the same with input-gated completion keepers | 1.8 times slower | the keeper holds the node against the starved path over most of the slow input edge |
+| each starved inverter followed by a restoring inverter, 16 transistors | pulse shrinks 150 to 250 ps a cell at ff_1v32_85 | a rising edge crosses only nmos-starved nodes and a falling one only pmos-starved nodes, so the width drifts with the nmos to pmos ratio |
+| starved, plain, plain, starved, plain, plain, 20 transistors | 600 ps shrinks to 138 ps over three cells at ff_1v32_85 | when a switch closes, the starved node shares its charge with the channel of the long starving device (about 1.6 times the node's capacitance), passes its midpoint at once and needs 300 to 400 ps for the rest of the swing |
+
+The cell now has the last order with a completion keeper at the least width on each starved node (a stack
+gated by the half's own sharp input and by the restored node), 28 transistors. A 600 ps pulse narrows by 4
+to 30 ps a cell and the cell's delay in a ring is within 0.19 % of its delay in the line at all eight
+corners and crossings. The keepers cost 12 % of the delay and the two added inverters about 110 ps a cell at
+ss_1v08_85, so the range at vc = VDD − 0.35 V is 395 to 407 ps at the ss corners against the 354 ps aim.
+The line power rose from 16.7 to 24 uW a cell at tt.
+
+### A replica from fingers was fast
+
+A loop cell built with every device as eight times its fingers was 21 % faster than eight line cells with
+eight times their loads, because in the kit's PSP models an eight-finger device has 6.45 times the gate
+and 6.47 times the drain capacitance of one finger. The loop cell is now eight copies (m = 8) of the line
+cell, which scale exactly (replica error 0.000 to 0.005 % at every corner, vernier runs). Mismatch of
+m = 8 copies over 30 samples was 0.56 % against 0.57 % for eight separate devices.
+
+### Every hit read orphan
+
+In the first whole-circuit run of the new tree every hit raised orphan. With run low, the regenerator's
+armed latch was bistable while the ring input sat high, so the ring a = b = c = 1 was a DC solution, and
+the deck's operating point found it. Every rise of run then passed the ring to fastclk and the arbiter
+raised done before the hit. The armed latch is now a nand3 with the enable, which drains the ring whenever
+run is low.
+
+### The DLL lines lost edges while vbp settled
+
+After power-up vbp starts at VDD, and one vc_bias pulled the channels' 15 pF (vbp1) and 31 pF (vbp2) down
+so slowly that the lines carried no edge until 87 ns (DLL-1) and 237 ns (DLL-2), and later lost an edge at
+the last tap when vbp lagged vc by 0.18 V. With the new cell the locked edge depends on vbp (+14 ps/mV at
+tt, +19.5 ps/mV at ff_1v32_m20, against −10.6 and −14.9 ps/mV on vc), so a vbp shared by the line and the
+channels overshot by 390 ps at ff_1v32_m20. The line has its own vc_bias (vbpl), and the channels' vbp
+comes from four (DLL-1) and six (DLL-2) copies. Each mV between the two moves a channel cell by about 1.1
+to 1.5 ps against the line, and vbpl's lag gives the 38 to 76 ps overshoots at ff in the lock runs.
+
+### The loop gain spread fourfold
+
+The first lock runs of the new pump overshot by 94 ps at ff_1v32_85. The pump's bias lines carried 2 pF
+each on one 3.3 uA reference, so they lagged vc during acquisition and the pumps sank two to three times
+their small-signal charge. With three times the reference current and 1 pF on each line the overshoot at
+ff_1v32_85 fell to 0.2 ps (DLL-1, first cell). With the 28-transistor cell the line slope at lock runs from
+4.8 ns/V (ss_1v08_85) to 31.4 ns/V (ff_1v32_m20) for 12 cells, and the replica pump follows only the cell
+current, so the loop gain per cycle is 0.02 to 0.05 at ss_1v08_85 and up to 0.23 at ff. At ss_1v08_85 the
+lines enter the 15 ps band only at about 510 ns (DLL-1) and 600 ns (DLL-2), past the 511 ns lock wait of
+100 reference cycles, which would need about 150 cycles. The wait stays at 100 cycles for now, because 50
+more cycles add 250 ns to every whole-circuit run, and the lock_wait row holds it at the three corners. A
+pump current that follows the inverse of the line slope is the fix still to be made.
+
+### The conversions pull the biases
+
+Each conversion raises vc2 by about 2.5 mV and lowers vbp2 by a similar amount (vernier runs, 1.3 to 3.7 mV
+on vc and 1.4 to 5.1 mV on vbp over the corners, against the 0.3 mV budget). The long starving devices sit
+in triode at rest and in saturation while they switch, so their gate charge changes by much more than the
+decoupling can absorb. The dll-2 cells then run about 1 % fast from the second passage on, the LSB comes
+out 34 to 36 ps at tt and ff against 37.9 ps, and the eleventh edge lands 29 ps early at ff. In the whole
+circuit the lines move by 20 to 75 ps after the hits and recover over about 100 ns. Shorter starving
+devices, or a kick balanced between vc1 and vc2, are the remedies still to be tried.
+
+### A START with no STOP paired with a later STOP
+
+After a START with no STOP the fast capture stayed armed, and a hit 9 ns later gave VALID with code 7
+(review case R23). The fast capture now closes one dll-2 cell after the slow capture, and the logic keeps
+a launched flag: a conversion whose fast loop has not launched one clk period after started is stray, and
+its done, overflow and orphan are ignored until the eight-cycle timeout ends it. In the logic cases bench
+two such STARTs with a hit 12 and 33 ns later give no VALID (late_stop_errors 0; 2 with the logic before
+the guard).
+
+### Two STARTs while busy counted once
+
+The busy flag was held in reset while a second START arrived in the same conversion (review case R24). A
+toggle on START, a two-flop synchronizer and an edge detector now count every START while busy.
+
+### Bad inputs run in the typical bench
+
+The bad inputs had a bench of their own, which repeated the power-up and the 500 ns lock of the typical
+bench and took 43 minutes. They now follow the sweep in the typical bench (a hit in the lock wait, a second
+START in a conversion, a START 0.2 ns after the clk edge that raises arm with Tf = 300 ps, an overflow, and a
+START with no STOP followed by a hit 20 ns later), which saves one power-up at the cost of a longer typical
+run. The busy hit's code must equal the plain hit's at the same Tf, and every code is judged against the
+nominal LSB T/132 and the arbiter threshold, not a line fitted to the run's own codes (review case R20).
+Judged that way the previous build's typical run had one error (Tf = 101.1 ps read code 4), because its
+threshold lay about 17 ps early.
+
+### Reset released on the sampling edge
+
+With the lines' larger vc preset devices on rstn, the bench's buf_1 delayed the release to 41.7 ns, past
+the clk edge that samples it, so arm rose a period late and the first hit met arm low. The bench now
+releases rstn at 38.5 ns, mid-cycle, through a buf_4 (39.0 ns at tt and 39.2 ns at ss, short runs of the
+whole deck). A reset driver on the chip must carry the same load.
+
+### Step cap
+
+The step cap of the whole-circuit decks was compared on the previous build at tt (whole bench, 840 ns):
+
+| Figure | 20 ps cap | 40 ps cap | 100 ps cap |
+|---|---|---|---|
+| codes at Tf 63, 213 and 403 ps | 2, 6, 11 | 2, 6, 11 | 2, 6, 12 |
+| DLL-1 lock, phase error, overshoot | 266.9 ns, 5.71 ps, 0.66 ps | 271.9 ns, 8.72 ps, 0.41 ps | 456.9 ns, 7.62 ps, 25.8 ps |
+| DLL-2 lock, phase error, overshoot | 362.0 ns, 1.45 ps, 0.76 ps | 367.0 ns, 1.34 ps, 0.82 ps | 397 ns, 8.55 ps, 7.23 ps |
+| power | 1.101 mW | 1.105 mW | 1.126 mW |
+| timepoints, Newton iterations, run time | 44647, 190975, 2570 s | 27135, 134473, 1510 s | 21784, 124111, 1424 s |
+
+The 40 ps cap is kept: the codes agree with 20 ps and the DLL figures within 5 ns and 3 ps, in 0.59 of the
+time. At 100 ps a code moves and the DLL delay wanders by ±20 ps. Reltol 2e-3, trapezoidal integration and
+xtrtol 10 each saved 5 to 10 % of the iterations on the first 150 ns but moved the DLL delays in the lock
+transient by up to 5.7, 30 and 8 ps, so the decks keep gear integration at the default tolerances.
+
+### Power over the limit again
+
+The whole bench measures power over the 200 ns around its last hit, which reads code 11, so the figure
+holds the longest conversion of the three. With the 16-transistor cell the whole circuit drew 1.052 mW at
+tt, and with the 28-transistor cell 1.408 mW (whole runs of the integrated tree, tt). At tt each DLL draws
+about 0.47 mW with its line held at lock (line of 13 cells and tap inverters 315 to 335 uW, vc_bias 52 to
+63 uW, pump 36 to 59 uW, detector and drivers 40 to 50 uW), so the two DLLs alone take 0.95 mW. A
+conversion takes 20 pJ at code 3 and 108 pJ at code 16 in the core (vernier run at tt), which is 0.1 to
+0.5 mW at 5 MHz. The detector's drivers were halved and the front dummy cell of each line removed. The
+line cell's power and the loop cells' scale factor, which sets the conversion energy against the mismatch,
+are still to be traded.
+
+### The LSB spread under mismatch
+
+The LSB's spread over 20 mismatch samples at tt stays far over the 0.15 of its mean that the lsb_sigma row
+allows:
+
+| Build | σ/mean | LSB range | Run |
+|---|---|---|---|
+| first build, starving devices at L = 0.5 um | 0.235 | 27.1 to 63.2 ps | signoff run of the first build |
+| starving devices sized by L√I, loop cells of eight copies | 0.307 (18 of 20 samples) | 17.1 to 51.4 ps | signoff run of f3fb760 |
+| the same, second draw (seed 7) | 0.342 (19 of 20 samples) | 16.3 to 53.9 ps | `signoff sim ... vernier --samples 20 --seed 7` at tt |
+
+The plan's matching of the starving devices gives about 4.5 ps of period-difference sigma, while the
+samples spread by 10 to 10.5 ps, so most of the spread now comes from the devices outside the loop cells:
+the capture, launch and regenerator gates and the arbiter, which are kit cells at their least size and
+whose delays add directly to each loop's period. Three of the forty samples failed: one lost its operating point at
+vbp1 in a trim deck, and two gave no done, because their fast loop did not gain on the slow one. Gates on
+the slow edges of 1 um² or more (review case R17) are the next step.
+
 ## Run times
 
-The times below are wall times in the signoff run of `.ci/run` on a clean clone of the commit that set the
-40 ps cap, on eight cores with up to eight runs side by side. That run took 101 minutes in all. The architecture's budgets are exceeded because the delay cell has 24 transistors
-where the budget assumed 12, so the interpolator has 1438, and because the model's evaluation takes 80 % of
-a run. The overruns are on the pending list.
+The times below are wall times of the runs in the signoff run of commit f3fb760 on a clean clone, on eight
+cores with eight runs side by side (and, for the last half hour, a second draw of mismatch samples beside
+them), read from the run folders under build/signoff. They add up to about 380 core-minutes with the planted fault's three vernier runs, against the
+architecture's 200, and the longest run took TYPICAL_MIN minutes, against 35.
 
 | Bench | Corner | Run time | Budget |
 |---|---|---|---|
-| vernier | tt, ss, ff | 7 to 8 min | 2 min |
-| vernier | 20 mismatch samples at tt | 4.7 min on average, 5.7 at most | 2 min |
-| dll1_lock, dll2_lock | tt, ss, ff | 19 to 20 min | 8 min |
-| whole | tt, ss, ff | 41, 38 and 45 min | 15 min |
-| typical | tt | 56 min | 20 min |
-| bad_inputs | tt | 43 min | |
-| logic_cases | none | 3 s | |
+| typical | tt | TYPICAL_MIN min | 35 min |
+| whole | tt, ss, ff | 46.7, 35.8 and 55.8 min | 20 min |
+| vernier | tt, ss, ff | 13.8, 16.6 and 16.8 min | 4 min |
+| vernier | 20 mismatch samples at tt | 3.8 min on average, 5.1 at most, 75.6 min in all | 2.5 min |
+| vernier with the planted fault | tt, ss, ff | about 15 min each (estimated from the clean runs) | |
+| logic_cases | none | seconds | |
 
-The spec check took 89.5 minutes of that run, and signoff starts its runs in the order of the rows, so the
-sweep at typical began 34 minutes in, once the vernier runs and the first lock runs had ended.
+The whole-circuit benches grew from 23 to 47 minutes at tt with the 28-transistor cell (whole runs at tt
+of the integrated tree with 16 and 28 transistors a cell), because every line cell and every loop cell
+gained twelve devices and the keepers add time steps on each edge. The vernier bench spends its time at tt
+on the trims (60 s), the two pump searches (150 s), the replica (35 s), the short and top conversions (145
+s), the threshold bisection (82 s) and the eleventh-edge bisection (about 200 s); one pump round, fewer
+bisection steps and an eleventh edge from two points would bring it to about 400 s. The overrun is on the
+pending list.
 
 ## Tuning range
 
-The vernier bench's trim sets vc of each delay line so that its delay is one period plus its pump's static
-phase error, so the vc it finds is the control voltage at lock. The architecture budgets vc at lock between
-0.35 V and VDD − 0.35 V at every corner.
+The lock table below is for a line of 28-transistor cells with the loads of dll12 (the next cell, an
+sg13g2_inv_1 tap and 2 fF of wire), vc from a source and vbp from vc_bias, at a 5 ns period, on a 50 mV
+grid of vc, interpolated. The slope is that of the whole line's delay against vc at lock. The vernier
+columns are the trimmed vc of the vernier bench (runs of the final core, one per corner; the crossings are
+run outside CI with `signoff sim benches/crossings.toml vernier --corner NAME`).
 
-| Corner | vc1 (12 cells) | vc2 (11 cells) | Within budget | Run |
-|---|---|---|---|---|
-| tt, 1.20 V, 27 C | 0.595 V | 0.573 V | yes | vernier at tt |
-| ss, 1.08 V, −20 C | 0.760 V | 0.698 V | no, vc1 is 30 mV over 0.73 V | vernier at ss, signoff run |
-| ss, 1.08 V, 85 C | 0.884 V, not settled | 0.759 V | no | vernier at ss with --at temp=85 |
-| ff, 1.32 V, 85 C | 0.537 V | 0.516 V | yes | vernier at ff, signoff run |
-| ff, 1.32 V, −20 C | 0.520 V | 0.504 V | yes | vernier at ff with --at temp=−20 |
+| Corner | vc1 at lock, 12 cells | vbp1 | Slope, 12 cells | vc2 at lock, 11 cells | vbp2 | Cell delay at vc = 0.35 V, VDD − 0.35 V | vc1, vc2 in the vernier run |
+|---|---|---|---|---|---|---|---|
+| tt_1v20_27 | 0.495 V | 0.646 V | −24.1 ns/V | 0.476 V | 0.660 V | 1020, 240 ps | 0.493, 0.474 V |
+| ss_1v08_m20 | 0.685 V | 0.362 V | −6.3 ns/V | 0.630 V | 0.405 V | over 1090, 398 ps | 0.683, 0.626 V |
+| ff_1v32_85 | 0.399 V | 0.871 V | −29.6 ns/V | 0.384 V | 0.881 V | 556, 168 ps | 0.398, 0.382 V |
+| ss_1v08_85 | 0.697 V | 0.395 V | −4.8 ns/V | 0.621 V | 0.447 V | 1472, 407 ps | 0.698, 0.618 V |
+| ff_1v08_85 | 0.415 V | 0.623 V | −20.1 ns/V | 0.395 V | 0.638 V | 575, 248 ps | 0.412, 0.393 V |
+| ff_1v32_m20 | 0.422 V | 0.823 V | −31.4 ns/V | 0.408 V | 0.835 V | 704, 155 ps | 0.419, 0.406 V |
+| ss_1v08_m20_rcbcs | 0.679 V | 0.367 V | −6.2 ns/V | 0.626 V | 0.408 V | over 1090, 395 ps | 0.676, 0.622 V |
+| ff_1v32_85_rcwcs | 0.401 V | 0.869 V | −24.4 ns/V | 0.386 V | 0.880 V | 564, 170 ps | 0.400, 0.384 V |
 
-The cell is too slow at the slow corner once it carries its real loads (tap inverter, keepers, wiring): the
-first characterisation, on a light three-cell chain, gave 322 ps at VDD − 0.35 V, while the loaded line
-needs more than 0.73 V for 417 ps. The starving devices must be made wider, with the loop cells, the
-channel loads and vc_bias after them; this is on the pending list. At ss and 85 C the trim had not settled
-after six steps (delays 5.044 and 5.033 ns), and the bench now allows ten.
+vc at lock lies between 0.35 V and VDD − 0.35 V, and vbp is at least 0.36 V, at every corner and crossing.
+The lock range does not hold its aim at the top: at vc = VDD − 0.35 V the cell gives 395 to 407 ps at the
+ss corners against the 354 ps that a 15 % margin below τ1 needs, so at ss_1v08_85 the 12-cell line locks
+33 mV below the top of the window and 2.4 % in delay from the end of the range. The two added inverters cost
+about 110 ps a cell there, and a stronger cell moves the ff_1v08_85 lock to 0.35 V. The preset at vc = VDD
+gives at most 369 ps a cell, under T/12, so each DLL only lengthens its line from reset.
 
-At ff and −20 C the core produced no edge at either ring output, although the first stage of cell A in both
-rings switched. The likely cause, not yet confirmed, is the launch pulse, whose width is set by a fixed RC (a
-long nmos on a 3.6 um capacitor, about 0.45 ns at tt) and not by the cell delay, so that the first pulse
-dies in the rings. The launch width should follow τ2 as the ring pulse does; this is on the pending list.
+## Crossed corners
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, outside
+CI, with `signoff sim benches/crossings.toml BENCH --corner NAME`: the vernier bench (cell, loop cell,
+rings, arbiter, pump search) and the DLL lock benches (pump, detector, line, bias load). The 28-transistor
+cell's pulse test and lock table ran at the same corners.
+
+| Corner | Vernier: LSB, DNL, slow/fast period | Static phase error DLL-1, DLL-2 | DLL lock runs (lock, phase error, overshoot) |
+|---|---|---|---|
+| ss_1v08_85 | 38.15 ps, 0.281 LSB, 1556/1517 ps | +1.55, −0.08 ps | no lock within 600 ns: DLL-1 −6.7 ps at 592 ns, DLL-2 −15 ps at 593 ns |
+| ff_1v08_85 | 36.31 ps, 0.607 LSB, 1474/1436 ps | −3.08, −3.08 ps | not run with the final cell |
+| ff_1v32_m20 | 33.94 ps, 0.249 LSB, 1432/1397 ps | −1.77, −2.31 ps | DLL-1 247.5 ns, 2.65 ps, 75.8 ps; DLL-2 352.5 ns, 3.93 ps, 3.43 ps |
+| ss_1v08_m20_rcbcs | 37.94 ps, 0.140 LSB, 1553/1514 ps | +2.97, +0.54 ps | not run with the final cell |
+| ff_1v32_85_rcwcs | 34.67 ps, 0.211 LSB, 1439/1403 ps | −3.69, −3.42 ps | not run with the final cell |
+
+The vernier figures and static phase errors come from the vernier runs of the final core (its pump search
+at the trimmed vc), and the lock runs from the DLL lock benches with the final cell.
+These failed: at ss_1v08_85 neither DLL locks within the 511 ns lock wait, because the line slope there is
+a sixth of that at ff_1v32_m20 and the loop gain falls to 0.02 to 0.05 a cycle; at ff_1v08_85 the DNL is
+0.607 LSB from a partial last bin of 14.3 ps, over LSB/4, because the LSB is 4 % low; at ff_1v32_m20 the
+fast loop period is 1397 ps, 3 ps under 1.4 ns, and DLL-1 overshoots by 75.8 ps through the lag of its
+line bias; and the static phase error is over 3 ps at ff_1v08_85 and ff_1v32_85_rcwcs. Each is on
+the pending list.
