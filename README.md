@@ -51,8 +51,8 @@ this run neither DLL was locked before the first hit of the whole bench at any c
 | function | whole at tt, ss, ff | not met: 1, 1 and 3 code errors | 0 |
 | DLL rows | whole at tt, ss, ff | not met: no lock within 15 ps held over 20 cycles before the first hit | 1000 ns, 15 ps, 15 ps |
 | power | whole at tt | not met: 1.407 mW (transistors; the logic's estimate is still to be added) | 1.0 mW (0.85 mW for the transistors) |
-| function_sweep | typical at tt | SWEEP | 0 |
-| bad_inputs | typical at tt | BAD | 0 |
+| function_sweep | typical at tt | 0 of 12 hits wrong | 0 |
+| bad_inputs | typical at tt | not met: a START 0.2 ns after arm rises read code 4 where 8 or 9 is right (R22); the other four right | 0 |
 | codes_to_fifteen, orphan_stop, busy_count, late_stop | logic_cases | 0, 0, 0, 0 | 0 |
 
 The vernier bench trims each line to one period with ideal bias sources, so its LSB and DNL hold where the
@@ -92,12 +92,12 @@ sign-off command `signoff`, which judges every row. Only a `SIGNOFF PASS` verdic
 `make venv` sets up the Python environment (NumPy, pytest and matplotlib) and `make logic` builds the conversion
 control for ngspice's d_cosim with Verilator.
 
-| Command | What it runs | Run time on one core |
+| Command | What it runs | Run time |
 |---|---|---|
 | `make unit` | the measurement code's tests | seconds |
 | `make typical` | whole circuit at typical: power-up, lock, the sweep of one phase step and the bad inputs | about 70 min |
 | `make codedensity CORNER=ss_1v08_m20` | vernier core bench: trims, pump search, code density, filtered bins and DNL | 12 to 15 min |
-| `make test` | the tests, then `signoff run` on each configuration and the pending list | RUNTIME_TOTAL |
+| `make test` | the tests, then `signoff run` on each configuration and the pending list | about 90 min on eight cores: the spec check took 69 min in the run above, and the planted fault adds three vernier runs |
 | `signoff sim benches/crossings.toml BENCH --corner NAME` | one bench at a crossing of the specification's ranges (outside CI) | as the bench |
 
 `.ci/run` installs what is missing and runs `make venv` and `make test`.

@@ -327,12 +327,12 @@ the slow edges of 1 um² or more (review case R17) are the next step.
 
 The times below are wall times of the runs in the signoff run of commit f3fb760 on a clean clone, on eight
 cores with eight runs side by side (and, for the last half hour, a second draw of mismatch samples beside
-them), read from the run folders under build/signoff. They add up to about 380 core-minutes with the planted fault's three vernier runs, against the
-architecture's 200, and the longest run took TYPICAL_MIN minutes, against 35.
+them), read from the run folders under build/signoff. They add up to about 375 core-minutes with the planted fault's three vernier runs, against the
+architecture's 200, and the longest run took 69 minutes, against 35.
 
 | Bench | Corner | Run time | Budget |
 |---|---|---|---|
-| typical | tt | TYPICAL_MIN min | 35 min |
+| typical | tt | 69 min | 35 min |
 | whole | tt, ss, ff | 46.7, 35.8 and 55.8 min | 20 min |
 | vernier | tt, ss, ff | 13.8, 16.6 and 16.8 min | 4 min |
 | vernier | 20 mismatch samples at tt | 3.8 min on average, 5.1 at most, 75.6 min in all | 2.5 min |
