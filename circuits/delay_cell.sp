@@ -1,6 +1,6 @@
 * current-starved delay cell, each starved inverter followed by two plain ones
-* Every edge crosses one nmos-starved and one pmos-starved node, so a ring pulse keeps its width at every
-* corner. A closing switch shares the starved node's charge with the channel of the long starving device, and
+* Every edge crosses one nmos-starved and one pmos-starved node, so the nmos to pmos delay difference does
+* not change a ring pulse's width at any corner. A closing switch shares the starved node's charge with the channel of the long starving device, and
 * the rest of the swing then takes some 400 ps, so the keepers finish it once the restoring inverter has
 * switched. Without them the next edge of a ring pulse finds the node short of its rail and the pulse shrinks.
 .subckt delay_cell in out vc vbp vdd vss
