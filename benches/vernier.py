@@ -462,7 +462,15 @@ def main():
     print(f"core_dnl_lsb = {worst:.4f}")
 
     # the eleventh bin edge, where the last bin of the step is decided: predicted from the crossings, then
-    # found by a bisection of its own
+    # found by a bisection of its own. Where the fast edge gains so much a passage that the step ends before
+    # eleven crossings (an LSB far above the nominal), there is no eleventh edge to find; that is said, and
+    # the rows above stand as printed.
+    if cycles.size < 11:
+        print(f"vernier: {cycles.size} crossings cover the phase step, so it has no eleventh bin edge; "
+              "edge11 not bisected", file=sys.stderr)
+        print(f"decks = {bench.decks}")
+        print(f"run_s = {time.monotonic() - bench.started:.1f}")
+        return
     predicted = threshold + float(np.sum(cycles[:11]))
     found = bisect(bench, bias, reference, predicted - EDGE11_HALF_WINDOW, predicted + EDGE11_HALF_WINDOW,
                    EDGE11_STEPS, 11, short["slow"][0] + 12.5 * period, "edge11")
