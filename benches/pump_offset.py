@@ -82,14 +82,15 @@ def _charge(workdir, includes, cells, vc, skew, index):
         raise OffsetError(f"{name}: no charge measured, see {workdir / (name + '.log')}") from None
 
 
-def static_phase_error(workdir, includes, cells, vc, guess=None):
+def static_phase_error(workdir, includes, cells, vc, start=None):
     """Delay-line delay at lock less one period, in seconds, and the slope of net charge against skew.
 
     includes are the files that define the models, the blocks and every kit cell that the deck uses.
 
     The feedback edge lags the reference edge by the returned time when the net charge into vc is
-    zero. Both lines use the same detector and pump, the 11-cell line with two pumps in parallel. guess is
-    the (skew, slope) found on the other line, from which the search starts.
+    zero. Both lines use the same detector and pump, the 11-cell line with two pumps in parallel. start is
+    a (skew, slope) expected on this line, from which the search starts; without it the search starts from
+    two skews.
     """
     if cells not in (11, 12):
         raise OffsetError(f"a line holds 11 or 12 cells, not {cells}")
@@ -97,19 +98,19 @@ def static_phase_error(workdir, includes, cells, vc, guess=None):
     workdir.mkdir(parents=True, exist_ok=True)
 
     # secant search on the skew of fb behind ref
-    if guess is None:
+    if start is None:
         skews = [0.0, 10e-12]
         charges = [_charge(workdir, includes, cells, vc, skew, index) for index, skew in enumerate(skews)]
     else:
-        skews = [round(guess[0], 14)]
+        if not start[1] > 0:
+            raise OffsetError(f"the starting slope must be positive, not {start[1]:.3g} C/s")
+        skews = [round(start[0], 14)]
         charges = [_charge(workdir, includes, cells, vc, skews[0], 0)]
-        other = 11 if cells == 12 else 12
-        guess = (guess[0], guess[1] * PUMPS[cells] / PUMPS[other])
         if abs(charges[0]) < CHARGE_TOLERANCE:
-            return skews[0], guess[1]
+            return skews[0], start[1]
     for index in range(len(skews), 8):
         if len(skews) == 1:
-            slope = guess[1]
+            slope = start[1]
         else:
             slope = (charges[-1] - charges[-2]) / (skews[-1] - skews[-2])
         if slope <= 0:

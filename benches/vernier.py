@@ -23,9 +23,16 @@ TAU2 = PERIOD / 11
 NOMINAL_LSB = TAU2 - TAU1
 PS = 1e-12
 
-# vc that brings each line near one period, and the slope of log delay against vc, to start the trim search
-VC_START = {"tt": (0.495, 0.476), "ss": (0.685, 0.63), "ff": (0.40, 0.385)}
-LOG_SLOPE = -5.0
+# vc that brings each line to one period at the corner, the slope of log delay against vc there, and the
+# vbp that vc_bias gives, to start the trim search
+VC_START = {"tt": (0.49262, 0.473603), "ss": (0.683684, 0.625956), "ff": (0.3977, 0.382037)}
+LOG_SLOPE = {"tt": (-4.42, -4.69), "ss": (-1.10, -2.06), "ff": (-5.45, -5.71)}
+# without a nodeset on vbp the first operating point can fail (nan on vbp1 in a tt sample at the vc above)
+VBP_START = {"tt": (0.6473, 0.6622), "ss": (0.3626, 0.4078), "ff": (0.8714, 0.8830)}
+# each pump's static phase error at the corner and the slope of its net charge a cycle against skew, to start
+# the pump search (the 11-cell line has two pumps)
+SKEW_START = {"tt": (-1.5e-12, -1.5e-12), "ss": (3.39e-12, 0.83e-12), "ff": (-3.61e-12, -3.61e-12)}
+CHARGE_SLOPE = {"tt": (1.0e-4, 2.0e-4), "ss": (2.9e-4, 4.2e-4), "ff": (0.9e-4, 1.8e-4)}
 
 PARENTS = ("circuits/edge_detector.sp", "circuits/vernier_loop.sp", "circuits/vernier_core.sp", "circuits/channel_load.sp")
 
@@ -41,20 +48,26 @@ CLEAR_UNTIL = 0.5e-9
 LATCHES = {"started": 0, "xcore.faststarted": 0, "xcore.xslow.startedb": 1, "xcore.xfast.startedb": 1,
            "xcore.xslow.pulse": 0, "xcore.xfast.pulse": 0, "xcore.xslow.xed.qb": 1, "xcore.xfast.xed.qb": 1,
            "xcore.xslow.xed.armed": 1, "xcore.xfast.xed.armed": 1, "xcore.xslow.xed.armedb": 1, "xcore.xfast.xed.armedb": 1,
-           "xcore.xslow.ready": 0, "xcore.xfast.ready": 0, "done": 0, "xcore.xarb.doneb": 1,
-           "xcore.xarb.gsn": 1, "xcore.xarb.gfn": 1}
+           "xcore.xslow.ready": 0, "xcore.xfast.ready": 0, "xcore.xslow.readyb": 1, "xcore.xfast.readyb": 1,
+           "done": 0, "xcore.xarb.doneb": 1, "xcore.xarb.gsn": 1, "xcore.xarb.gfn": 1}
 MOST_CROSSINGS = 40
-BISECTION_STEPS = 6
-THRESHOLD_WINDOW = (-24 * PS, 24 * PS)
-EDGE11_STEPS = 4
+# the threshold is bisected to 0.75 ps, first within 12 ps and only where it lies outside within 24 ps
+BISECTION_STEPS = 5
+THRESHOLD_WINDOW = (-12 * PS, 12 * PS)
+WIDE_THRESHOLD_WINDOW = (-24 * PS, 24 * PS)
+EDGE11_ROUNDS = 2
+EDGE11_STEPS = 3
 EDGE11_HALF_WINDOW = 20 * PS
 TRIM_TOLERANCE = 0.25 * PS
 TRIM_ITERATIONS = 10
-SEARCH_ROUNDS = 3
 FINGERPRINT_TOLERANCE = 1e-6
 
 
 class BenchError(Exception):
+    pass
+
+
+class WindowError(BenchError):
     pass
 
 
@@ -156,7 +169,8 @@ class Bench:
                  f".nodeset v(vbp1)={vbp[0]:.4f} v(vbp2)={vbp[1]:.4f}" if vbp else "*",
                  "vdd vdd 0 {vdd}", f"vc1 vc1 0 {vc1:.6f}", f"vc2 vc2 0 {vc2:.6f}",
                  "vp psrc 0 pwl(0 0 0.2n 0 0.23n {vdd})", "vq qsrc 0 pwl(0 0 0.2n 0 0.23n {vdd})",
-                 *one, *two, ".control", "tran 10p 9n",
+                 *one, *two, ".control",
+                 f"stop when v({last1}) > {self.vdd / 2:.3f} when v({last2}) > {self.vdd / 2:.3f}", "tran 10p 9n",
                  f"wrdata {name}.dat v({first1}) v({last1}) v({first2}) v({last2}) v(vbp1) v(vbp2)",
                  ".endc", ".end"]
         self.run(name, lines)
@@ -169,11 +183,16 @@ class Bench:
             delays.append(b[0] - a[0])
         return np.array(delays), (w["vbp1"][1][0], w["vbp2"][1][0])
 
-    def trim_to(self, target, vc, slope, vbp, tag):
-        """vc of each line so that its delay meets target, by a secant search on log delay."""
+    def trim_to(self, target, vc, slope, vbp, tag, known=None):
+        """vc of each line so that its delay meets target, by a secant search on log delay.
+
+        known holds the delays already simulated at vc, so the search does not run them again."""
         previous = None
         for iteration in range(TRIM_ITERATIONS):
-            delays, vbp = self.line_delays(*vc, vbp, f"{tag}{iteration}")
+            if iteration == 0 and known is not None:
+                delays = known
+            else:
+                delays, vbp = self.line_delays(*vc, vbp, f"{tag}{iteration}")
             if np.any((vc >= self.vdd) & (delays > target)):
                 raise BenchError(f"a line cannot reach its target at vc = vdd: {delays / PS} ps")
             if np.all(np.abs(delays - target) < TRIM_TOLERANCE):
@@ -188,40 +207,34 @@ class Bench:
             vc = np.clip(vc + (np.log(target) - np.log(delays)) / slope, 0.3, self.vdd)
         raise BenchError(f"trim did not converge: {delays / PS} ps at vc {vc}")
 
-    def static_errors(self, vc, guess=None):
+    def static_errors(self, vc):
         includes = [self.header, self.netlist, self.kit_cells]
+        starts = zip(SKEW_START[self.process], CHARGE_SLOPE[self.process])
         try:
-            first = static_phase_error(self.work, includes, 12, vc[0], guess=guess)
-            second = static_phase_error(self.work, includes, 11, vc[1], guess=first)
+            errors = np.array([static_phase_error(self.work, includes, cells, value, start=start)[0]
+                               for cells, value, start in zip((12, 11), vc, starts)])
         except Exception as error:
             raise BenchError(f"static phase error: {error}") from None
-        errors = np.array([first[0], second[0]])
         if not np.all(np.isfinite(errors)):
             raise BenchError(f"static phase error is not a number: {errors}")
-        # the next search starts from this line's skew and slope
-        return errors, first
+        return errors
 
     def trim(self):
         """vc of each line so that its delay is one period plus its pump's static phase error at that vc."""
         if self.process not in VC_START:
             raise BenchError(f"no trim start for process {self.process!r}")
-        slope = np.array([LOG_SLOPE, LOG_SLOPE])
+        slope = np.array(LOG_SLOPE[self.process])
         vc, delays, slope, vbp = self.trim_to(np.array([PERIOD, PERIOD]), np.array(VC_START[self.process]),
-                                              slope, None, "trim_")
+                                              slope, VBP_START[self.process], "trim_")
         # a mismatch sample trims to one period, because the pump's static phase error of a few ps moves its LSB
         # by about 0.5 ps against a spread of about 10 ps, and the search takes a third of the run
         if self.sample:
             return vc, delays, np.zeros(2), vbp
-        # the search runs again at the vc it moved the lines to, until the error it finds no longer moves them
-        errors = np.zeros(2)
-        guess = None
-        for search in range(SEARCH_ROUNDS):
-            found, guess = self.static_errors(vc, guess)
-            if np.all(np.abs(found - errors) < TRIM_TOLERANCE):
-                return vc, delays, found, vbp
-            errors = found
-            vc, delays, slope, vbp = self.trim_to(PERIOD + errors, vc, slope, vbp, f"retrim{search}_")
-        raise BenchError(f"static phase error still moves after {SEARCH_ROUNDS} searches: {errors / PS} ps")
+        # one search is enough: an error of a few ps moves vc by well under 0.1 mV, which moves the error
+        # by less than the search resolves
+        errors = self.static_errors(vc)
+        vc, delays, slope, vbp = self.trim_to(PERIOD + errors, vc, slope, vbp, "retrim_", known=delays)
+        return vc, delays, errors, vbp
 
     def replica(self, vc):
         """Error of a loop cell's d(vc2) - d(vc1) against a line cell's, in percent of the line cell's.
@@ -240,7 +253,7 @@ class Bench:
                       f"xwq{k} u{k + 1} 0 cparasitic c=16f"]
         lines += [".control"]
         for index, value in enumerate(vc):
-            lines += [f"alter vvc dc = {value:.6f}", f"tran 2p 4n 0 2p",
+            lines += [f"alter vvc dc = {value:.6f}", "tran 2p 3.5n 0 2p",
                       "meas tran l2 when v(t2)=v(half) rise=1", "meas tran l4 when v(t4)=v(half) rise=1",
                       "meas tran q2 when v(u2)=v(half) rise=1", "meas tran q4 when v(u4)=v(half) rise=1",
                       "let line = (l4 - l2) / 2", "let loop = (q4 - q2) / 2",
@@ -352,25 +365,69 @@ class Bench:
         return lag
 
 
-def bisect(bench, bias, reference, low, high, steps, below, stop_time, tag):
-    """Tf at the boundary where the code changes from below to below + 1, by bisection between low and high."""
+def bisect(bench, bias, reference, low, high, steps, below, stop_time, tag, record=None):
+    """Tf at the boundary where the code changes from below to below + 1, by bisection between low and high.
+
+    record, where given, collects each run's code and its lag at passage below."""
     seen = set()
     for step in range(steps):
         tf = (low + high) / 2
         name = f"{tag}_{step}"
-        result = bench.conversion(bias, tf, stop_time, name, step="5p", stop_at_done=below > 1)
+        result = bench.conversion(bias, tf, stop_time, name, step="5p")
         bench.check_fingerprint(result, reference, name)
         code = bench.code(result)
         if code == 0:
             raise BenchError(f"{name}: code 0 at Tf = {tf / PS:.2f} ps")
+        if record is not None:
+            slow, fast = result["slow"], result["fast"]
+            if slow.size < below or fast.size < below:
+                raise BenchError(f"{name}: no crossing at passage {below}")
+            record.append((code, fast[below - 1] - slow[below - 1]))
         seen.add(code is not None and code <= below)
         if code is not None and code <= below:
             low = tf
         else:
             high = tf
     if len(seen) != 2:
-        raise BenchError(f"the boundary of codes {below} and {below + 1} lies outside the bisection window")
+        raise WindowError(f"the boundary of codes {below} and {below + 1} lies outside the bisection window")
     return (low + high) / 2
+
+
+def lag_threshold(record, below):
+    """Lag at which the arbiter decides, midway between the largest lag that gave code below or less and the
+    smallest that did not."""
+    decided = [lag for code, lag in record if code is not None and code <= below]
+    passed = [lag for code, lag in record if code is None or code > below]
+    if not decided or not passed:
+        raise BenchError("the threshold runs do not fall on both sides of the arbiter's decision")
+    if max(decided) > min(passed):
+        raise BenchError(f"the arbiter decided at a lag of {max(decided) / PS:.2f} ps but not at "
+                         f"{min(passed) / PS:.2f} ps")
+    return (max(decided) + min(passed)) / 2
+
+
+def edge_by_lag(bench, bias, reference, tf, threshold, passage, rounds, stop_time, tag):
+    """Tf at the boundary of codes passage and passage + 1, by Newton steps on the lag at that passage.
+
+    The lag at a passage follows Tf with unit slope, so each run moves Tf by the distance of its lag from the
+    arbiter's threshold. The answer is held within the codes the runs gave. None where a run ends before
+    the passage, so that there is no lag to step on."""
+    low, high = -np.inf, np.inf
+    for step in range(rounds):
+        name = f"{tag}_{step}"
+        result = bench.conversion(bias, tf, stop_time, name, step="5p")
+        bench.check_fingerprint(result, reference, name)
+        code = bench.code(result)
+        if code == 0:
+            raise BenchError(f"{name}: code 0 at Tf = {tf / PS:.2f} ps")
+        if code is not None and code < passage:
+            return None
+        if code == passage:
+            low = max(low, tf)
+        else:
+            high = min(high, tf)
+        tf = tf - bench.lags(result, passage)[passage - 1] + threshold
+    return float(np.clip(tf, low, high))
 
 
 def main():
@@ -414,10 +471,20 @@ def main():
     # on which the run stops, after the last of them
     if not guess > TAU1 / MOST_CROSSINGS:
         raise BenchError(f"the fast edge gains {guess / PS:.2f} ps a passage, too little to cover the phase step")
-    crossings_needed = int(np.ceil(TAU1 / guess)) + 2
-    top_tf = first_gain + (crossings_needed + 0.5) * guess
-    top = bench.conversion(bias, top_tf, short["slow"][0] + (crossings_needed + 2.5) * period, "conversion_top", step="5p")
-    bench.check_fingerprint(top, reference, "conversion_top")
+    fewest = int(np.ceil(TAU1 / guess))
+    crossings_needed = fewest + 2
+    while True:
+        top_tf = first_gain + (crossings_needed + 0.5) * guess
+        # a mismatch sample needs only the crossings, so its run ends after the last of them rather than at done
+        top_end = crossings_needed - 0.7 if bench.sample else crossings_needed + 2.5
+        top = bench.conversion(bias, top_tf, short["slow"][0] + top_end * period, "conversion_top", step="5p")
+        bench.check_fingerprint(top, reference, "conversion_top")
+        if top["fast"].size or crossings_needed == fewest:
+            break
+        # the fast capture closes about one dll-2 cell after START and refuses a later STOP, which a large
+        # decrement can ask for; the run is repeated one crossing shorter
+        print(f"vernier: the STOP at Tf = {top_tf / PS:.1f} ps was refused; one crossing fewer", file=sys.stderr)
+        crossings_needed -= 1
     lag_top = bench.lags(top, crossings_needed)
     steps = np.concatenate((-np.diff(lag_top), -np.diff(lag_short)))
     lsb = float(np.mean(steps))
@@ -440,8 +507,16 @@ def main():
         print(f"{node}_disturbance_mv = {value / 1e-3:.4f}")
 
     # arbiter threshold by bisection of the boundary between codes 1 and 2
-    boundary = bisect(bench, bias, reference, first_gain + THRESHOLD_WINDOW[0], first_gain + THRESHOLD_WINDOW[1],
-                      BISECTION_STEPS, 1, short["slow"][0] + 0.45 * period, "bisection")
+    stop_time = short["slow"][0] + 0.45 * period
+    record = []
+    try:
+        boundary = bisect(bench, bias, reference, first_gain + THRESHOLD_WINDOW[0], first_gain + THRESHOLD_WINDOW[1],
+                          BISECTION_STEPS, 1, stop_time, "bisection", record)
+    except WindowError:
+        boundary = bisect(bench, bias, reference, first_gain + WIDE_THRESHOLD_WINDOW[0],
+                          first_gain + WIDE_THRESHOLD_WINDOW[1], BISECTION_STEPS + 1, 1, stop_time, "wide_bisection",
+                          record)
+    decision_lag = lag_threshold(record, 1)
     threshold = boundary - first_gain
     print(f"arbiter_threshold_ps = {threshold / PS:.3f}")
 
@@ -462,9 +537,11 @@ def main():
     print(f"core_dnl_lsb = {worst:.4f}")
 
     # the eleventh bin edge, where the last bin of the step is decided: predicted from the crossings, then
-    # found by a bisection of its own. Where the fast edge gains so much a passage that the step ends before
-    # eleven crossings (an LSB far above the nominal), there is no eleventh edge to find; that is said, and
-    # the rows above stand as printed.
+    # found from two runs that step on the lag at passage 11, because the arbiter decides there at about the
+    # lag it decides at on passage 1 (the bisections of both agreed at every corner of the last sign-off). A
+    # bisection of its own stands in where the first run ends before passage 11. Where the fast edge gains
+    # so much a passage that the step ends before eleven crossings (an LSB far above the nominal), there is
+    # no eleventh edge to find; that is said, and the rows above stand as printed.
     if cycles.size < 11:
         print(f"vernier: {cycles.size} crossings cover the phase step, so it has no eleventh bin edge; "
               "edge11 not bisected", file=sys.stderr)
@@ -472,8 +549,11 @@ def main():
         print(f"run_s = {time.monotonic() - bench.started:.1f}")
         return
     predicted = threshold + float(np.sum(cycles[:11]))
-    found = bisect(bench, bias, reference, predicted - EDGE11_HALF_WINDOW, predicted + EDGE11_HALF_WINDOW,
-                   EDGE11_STEPS, 11, short["slow"][0] + 12.5 * period, "edge11")
+    stop_time = short["slow"][0] + 12.5 * period
+    found = edge_by_lag(bench, bias, reference, predicted, decision_lag, 11, EDGE11_ROUNDS, stop_time, "edge11")
+    if found is None:
+        found = bisect(bench, bias, reference, predicted - EDGE11_HALF_WINDOW, predicted + EDGE11_HALF_WINDOW,
+                       EDGE11_STEPS, 11, stop_time, "edge11_bisection")
     print(f"edge11_predicted_ps = {(predicted - tau1) / PS:.3f}")
     print(f"edge11_error_ps = {(found - tau1) / PS:.3f}")
     print(f"decks = {bench.decks}")

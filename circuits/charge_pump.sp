@@ -32,15 +32,15 @@ xmdc vc ncasc dnx vss sg13_lv_nmos w=56u l=0.5u ng=56 as=9.86p ad=9.52p ps=77.72
 
 * pmos mirror into vc
 xmm1 m1 mirror vdd vdd sg13_lv_pmos w=21u l=0.3u ng=14 as=4.08p ad=3.57p ps=29.44u pd=25.76u $ small gate, so it follows a short pulse; 42u left 4.3 ps of static error at ff
-xmm1c mirror pcasc m1 vdd sg13_lv_pmos w=42u l=0.5u ng=14 as=8.16p ad=7.14p ps=53.44u pd=46.76u $ short for speed; at l=1u and 2u the static error at ff grew to 4.3 and 10.9 ps
+xmm1c mirror pcasc m1 vdd sg13_lv_pmos w=84u l=0.5u ng=28 as=15.3p ad=14.28p ps=100.2u pd=93.52u $ twice the first cut's width, with xmpcd, so up falls 2.2 % short of dn at the ss lock, not 3.5 %; short for speed, at l=1u and 2u the static error at ff grew to 4.3 and 10.9 ps
 xmm2 m2 mirror vdd vdd sg13_lv_pmos w=21u l=0.3u ng=14 as=4.08p ad=3.57p ps=29.44u pd=25.76u
-xmm2c vc pcasc m2 vdd sg13_lv_pmos w=42u l=0.5u ng=14 as=8.16p ad=7.14p ps=53.44u pd=46.76u
+xmm2c vc pcasc m2 vdd sg13_lv_pmos w=84u l=0.5u ng=28 as=15.3p ad=14.28p ps=100.2u pd=93.52u
 
 * standing current through the mirror, taken back out of vc
 * Without it the mirror's gate falls to cut-off between pulses and takes six cycles to settle.
-xmsa sa nbias vss vss sg13_lv_nmos w=0.75u l=2u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ about 2 uA; long, as are the cascodes, so that the sinks agree to 0.5 % with drains 0.6 V apart
+xmsa sa nbias vss vss sg13_lv_nmos w=0.75u l=4u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ about 1 uA; at 2 uA and l=2u the rest current into vc was 15 nA at ff (1 ps of static error), now 10 nA
 xmsac mirror ncasc sa vss sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmsb sb nbias vss vss sg13_lv_nmos w=0.75u l=2u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xmsb sb nbias vss vss sg13_lv_nmos w=0.75u l=4u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xmsbc vc ncasc sb vss sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * pmos cascode gate, from a third standing sink and an eighth of each cell
@@ -49,7 +49,7 @@ xmsbc vc ncasc sb vss sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u p
 * same load.
 xmsc sc nbias vss vss sg13_lv_nmos w=0.75u l=2u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xmscc pcasc ncasc sc vss sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmpcd pcasc pcasc vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ sets the ratio error at the standing current to 0.3 % (ff)
+xmpcd pcasc pcasc vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ holds pcasc at 0.19 V under a full up current at the ss lock, where w=3u let it fall to 0.10 V and the output cascode left saturation
 xmtus tus up vss vss sg13_lv_nmos w=0.875u l=0.13u ng=1 as=0.2975p ad=0.2975p ps=2.43u pd=2.43u $ an eighth of the cell
 xmtum tux nbias tus vss sg13_lv_nmos w=3.5u l=0.5u ng=7 as=0.68p ad=0.68p ps=6.72u pd=6.72u
 xmtuc pcasc ncasc tux vss sg13_lv_nmos w=7u l=0.5u ng=7 as=1.36p ad=1.36p ps=10.72u pd=10.72u

@@ -10,8 +10,8 @@ xslow start arm vss run clear started slow vc2 vbp2 vc2 vbp2 vdd vss vernier_loo
 * fast loop, its middle cell on dll-1
 xfast stop arm close run clear faststarted fast vc1 vbp1 vc2 vbp2 vdd vss vernier_loop
 
-* the fast capture closes one dll-2 cell delay after the slow start, a little over a phase step, so a start
-* with no stop never pairs with a later stop
+* the fast capture closes one dll-2 cell delay after the slow start, which itself follows START by the
+* capture's delay (about 0.4 ns at tt), so a start with no stop never pairs with a later stop
 xcb1 startedn started vdd vss sg13g2_inv_1
 xcb2 startedbuf startedn vdd vss sg13g2_inv_1
 xcd startedbuf close vc2 vbp2 vdd vss delay_cell

@@ -2,13 +2,24 @@
 .subckt vernier_loop hit arm close run clear started out vcx vbpx vcr vbpr vdd vss
 
 * capture
-* ready is latched while hit is low, so a hit edge always meets a settled ready; a hit that comes while arm
-* is still rising is either taken whole or not at all
+* ready is held by a cross-coupled nand pair while hit or its delayed copy is high, and started is set by the
+* copy, five buffers (290 ps at tt) after the pair closed, so that a hit meeting arm as it rises finds ready
+* settled either way. with the kit latch used before (206 ps from d to q) and the hit itself on the set gate,
+* a hit in that window set started up to 157 ps late at tt and 283 ps at ss.
 xclr clearn clear vdd vss sg13g2_inv_1
 xreadyd readydn close arm startedb vdd vss sg13g2_nand3b_1
 xreadydp readyd readydn vdd vss sg13g2_inv_1
-xready ready readyd hit clearn vdd vss sg13g2_dllrq_1
-xset setn hit ready vdd vss sg13g2_nand2_2
+xhd1 hitd1 hit vdd vss sg13g2_buf_1
+xhd2 hitd2 hitd1 vdd vss sg13g2_buf_1
+xhd3 hitd3 hitd2 vdd vss sg13g2_buf_1
+xhd4 hitd4 hitd3 vdd vss sg13g2_buf_1
+xhd5 hitd hitd4 vdd vss sg13g2_buf_1
+xopen open hit hitd vdd vss sg13g2_nor2_1
+xreadys readysn readyd open clearn vdd vss sg13g2_nand3_1
+xreadyr readyrn readydn open vdd vss sg13g2_nand2_1
+xready ready readysn readyb vdd vss sg13g2_nand2_1
+xreadyb readyb readyrn ready clearn vdd vss sg13g2_nand3_1
+xset setn hitd ready vdd vss sg13g2_nand2_2
 xst started setn startedb vdd vss sg13g2_nand2_1
 xsb startedb started clearn vdd vss sg13g2_nand2_1
 

@@ -146,3 +146,114 @@ def test_bisection_refuses_a_window_that_misses_the_boundary():
     core = Coder(offset=4.7 * PS, lsb=37.9 * PS)
     with pytest.raises(BenchError):
         vernier.bisect(core, None, None, 100 * PS, 110 * PS, 4, 1, 30 * NS, "b")
+
+
+# delay line trim
+
+class Lines:
+    """Stands in for the line deck: log delay falls linearly with vc, through one period at vc0."""
+
+    def __init__(self, vc0, slope):
+        self.vc0, self.slope, self.runs = np.array(vc0), np.array(slope), []
+
+    def __call__(self, vc1, vc2, vbp, tag):
+        self.runs.append((vc1, vc2))
+        return vernier.PERIOD * np.exp(self.slope * (np.array([vc1, vc2]) - self.vc0)), (0.6, 0.6)
+
+
+def trimming_bench(lines):
+    bench = Bench.__new__(Bench)
+    bench.vdd = 1.2
+    bench.line_delays = lines
+    return bench
+
+
+def test_trim_meets_each_target_from_a_wrong_slope():
+    lines = Lines((0.49, 0.47), (-4.4, -5.0))
+    bench = trimming_bench(lines)
+    target = vernier.PERIOD + np.array([-1.5, 3.4]) * PS
+    vc, delays, _, _ = bench.trim_to(target, np.array([0.5, 0.46]), np.array([-2.2, -10.0]), None, "t")
+    assert np.all(np.abs(delays - target) < vernier.TRIM_TOLERANCE)
+    expected = np.array([0.49, 0.47]) + np.log(target / vernier.PERIOD) / np.array([-4.4, -5.0])
+    assert vc == pytest.approx(expected, abs=2e-5)
+
+
+def test_trim_does_not_rerun_the_delays_it_is_given():
+    lines = Lines((0.49, 0.47), (-4.4, -5.0))
+    bench = trimming_bench(lines)
+    known = np.array([vernier.PERIOD, vernier.PERIOD])
+    bench.trim_to(known + 0.1 * PS, np.array([0.49, 0.47]), np.array([-4.4, -5.0]), None, "t", known=known)
+    assert lines.runs == []
+    target = known - 3 * PS
+    vc, delays, _, _ = bench.trim_to(target, np.array([0.49, 0.47]), np.array([-4.4, -5.0]), None, "t", known=known)
+    assert len(lines.runs) == 1 and lines.runs[0] != (0.49, 0.47)
+    assert np.all(np.abs(delays - target) < vernier.TRIM_TOLERANCE)
+
+
+def test_trim_refuses_a_delay_that_rises_with_vc():
+    bench = trimming_bench(Lines((0.49, 0.47), (4.4, 5.0)))
+    with pytest.raises(BenchError):
+        bench.trim_to(np.array([vernier.PERIOD] * 2), np.array([0.5, 0.48]), np.array([-4.4, -5.0]), None, "t")
+
+
+# eleventh edge from the lag at passage 11
+
+class Lagger:
+    """Stands in for the core: the lag at passage k is Tf less offset less k gains, and the arbiter decides
+    on the first passage whose lag is below its threshold at that passage."""
+
+    def __init__(self, offset, gains, thresholds):
+        self.offset, self.gains, self.thresholds, self.runs = offset, np.array(gains), np.array(thresholds), []
+
+    def conversion(self, bias, tf, stop_time, name, step="2p", stop_at_done=True):
+        self.runs.append(tf)
+        lag = tf - self.offset - np.concatenate(([0], np.cumsum(self.gains)))
+        fired = np.nonzero(lag < self.thresholds)[0]
+        passages = fired[0] + 1 if fired.size else lag.size
+        slow = np.arange(1, passages + 1) * 1.5 * NS
+        done = np.array([slow[fired[0]] + 0.3 * NS]) if fired.size else np.array([])
+        return {"slow": slow, "fast": slow + lag[:passages], "done": done, "fingerprint": np.zeros(4)}
+
+    def check_fingerprint(self, result, reference, name):
+        pass
+
+    code = staticmethod(Bench.code)
+    lags = staticmethod(Bench.lags)
+
+
+def test_lag_threshold_lies_between_decided_and_passed_lags():
+    record = [(1, 1.4 * PS), (None, 13.2 * PS), (None, 7.4 * PS), (1, 4.4 * PS), (2, 5.9 * PS)]
+    assert vernier.lag_threshold(record, 1) == pytest.approx(5.15 * PS)
+    with pytest.raises(BenchError):
+        vernier.lag_threshold([(1, 1.4 * PS), (1, 4.4 * PS)], 1)
+    with pytest.raises(BenchError):
+        vernier.lag_threshold([(1, 6 * PS), (None, 4 * PS)], 1)
+
+
+def test_edge_from_the_lag_meets_the_boundary_in_two_runs():
+    gains = 36 * PS + np.linspace(-2, 2, 14) * PS
+    core = Lagger(40 * PS, gains, np.full(15, 4.8 * PS))
+    edge = 40 * PS + np.sum(gains[:10]) + 4.8 * PS
+    found = vernier.edge_by_lag(core, None, None, edge - 11 * PS, 4.8 * PS, 11, 2, 30 * NS, "e")
+    assert found == pytest.approx(edge, abs=0.01 * PS)
+    assert len(core.runs) == 2
+
+
+@pytest.mark.parametrize("shift", [-1.5 * PS, 1.5 * PS])
+def test_edge_from_the_lag_stays_within_the_codes_it_saw(shift):
+    # the arbiter decides on passage 11 at another lag than on passage 1, in either direction
+    gains = np.full(14, 36 * PS)
+    thresholds = np.full(15, 4.8 * PS)
+    thresholds[10] += shift
+    core = Lagger(40 * PS, gains, thresholds)
+    edge = 40 * PS + np.sum(gains[:10]) + thresholds[10]
+    found = vernier.edge_by_lag(core, None, None, edge - 11 * PS, 4.8 * PS, 11, 2, 30 * NS, "e")
+    assert abs(found - edge) <= abs(shift) + 0.01 * PS
+    below = [tf for tf in core.runs if tf < edge]
+    above = [tf for tf in core.runs if tf >= edge]
+    assert all(found >= tf for tf in below) and all(found <= tf for tf in above)
+
+
+def test_edge_from_the_lag_gives_way_where_the_run_ends_early():
+    core = Lagger(40 * PS, np.full(14, 36 * PS), np.full(15, 4.8 * PS))
+    assert vernier.edge_by_lag(core, None, None, 300 * PS, 4.8 * PS, 11, 2, 30 * NS, "e") is None

@@ -175,6 +175,46 @@ headroom at ss and the pump current is 40 % lower at ff, so fixed charge errors 
 mirror traded the two (+1.95 ps at ss, −4.40 ps at ff). The vc preset pmos leaked 40 nA into vc at ff and
 85 C at L = 0.13 um, worth 1.6 ps of phase error; it is now drawn at L = 0.5 um (4 nA).
 
+The remaining error had three parts. The up cell's drain sits on the mirror's gate and the dn cell's on vc,
+so at ff (mirror node 0.86 V, vc 0.40 V, cells in weak inversion with a cascode gain of about 25) dn was
+1.9 % weaker than up, and at ss (mirror node 0.33 V, vc 0.68 V) up fell 3.5 % short of dn, because pcasc
+dropped to 0.10 V under a full up current and the output cascode left saturation. Every such mismatch
+counts for as long as up and dn are both on, and that overlap was 339 ps at ss and 129 ps at ff, because the
+detector's flops also drove the inv_4 drivers. The standing sinks also leaked 15 nA into vc at ff. Each
+arrangement below was run with the DLL-1 pump search at the vc of the vernier run (a short bench of the
+vernier bench's trim and search):
+
+| Arrangement | ss_1v08_m20 | ff_1v32_85 |
+|---|---|---|
+| pump and detector of f3fb760 | +3.37 ps | −3.61 ps |
+| cell mirrors and cascodes at L = 1 um | not run | −4.33 ps |
+| reset stacks and pull-downs twice as wide | +2.96 ps | −3.03 ps |
+| the same with both mirrors at 42 um and both output cascodes at 84 um | +1.70 ps | −3.98 ps |
+| a buf_2 between each flop and its driver, pump as before | +2.51 ps | −2.97 ps |
+| wide reset path, buf_2, output cascodes at 84 um, xmpcd at 6 um, sinks at L = 4 um | +1.68 ps | −1.74 ps |
+| the same with buf_1 | +1.93 ps | −2.33 ps |
+
+The second last is kept. The overlap fell to 260 ps at ss and 96 ps at ff, pcasc holds 0.19 V at ss, and
+the rest current into vc at ff is 10 nA. With the full trim and search both DLLs are within 3 ps at every
+corner and crossing, the worst being −2.24 ps (DLL-2, ff_1v08_85):
+
+| Corner | DLL-1 | DLL-2 | (up − dn)/dn at vc1 |
+|---|---|---|---|
+| tt_1v20_27 | −0.64 ps | −0.95 ps | +0.6 % |
+| ss_1v08_m20 | +1.54 ps | +0.57 ps | −2.2 % |
+| ff_1v32_85 | −1.84 ps | −1.95 ps | +2.0 % |
+| ss_1v08_85 | +0.82 ps | +0.25 ps | −3.6 % |
+| ff_1v08_85 | −1.81 ps | −2.24 ps | +1.0 % |
+| ff_1v32_m20 | −1.17 ps | −1.41 ps | +1.7 % |
+| ss_1v08_m20_rcbcs | +1.46 ps | +0.42 ps | −2.0 % |
+| ff_1v32_85_rcwcs | −2.00 ps | −2.00 ps | +2.0 % |
+
+The pump's current at lock is within 1.5 % of the previous one at each corner, so the loop gain does not
+change. The detector draws 13.9 uA more at tt (47.7 against 33.8 uA, 8.7 uA of it in the two buf_2) and the
+pump 2.4 uA less, about 25 uW more for the two DLLs. The mismatch at ff is still there and only its weight
+is less; equal drain voltages or regulated cascodes would remove it, but the mirror node at ss has no
+headroom for either.
+
 ### The ring pulse died in the cells
 
 A pulse of about τ2 must cross three loop cells on every passage at a 1.4 to 1.6 ns period. Four cells were
@@ -292,6 +332,54 @@ The 40 ps cap is kept: the codes agree with 20 ps and the DLL figures within 5 n
 time. At 100 ps a code moves and the DLL delay wanders by ±20 ps. Reltol 2e-3, trapezoidal integration and
 xtrtol 10 each saved 5 to 10 % of the iterations on the first 150 ns but moved the DLL delays in the lock
 transient by up to 5.7, 30 and 8 ps, so the decks keep gear integration at the default tolerances.
+
+### The DLL rows read the solver's scatter
+
+In the signoff run of f3fb760 neither line was found locked before the first hit at any corner, although
+both sat at one period on average. Over the 20 cycles before the first hit the line delays of the whole
+bench averaged −0.6 and −0.8 ps from 5 ns at tt, −0.4 and −13.1 ps at ss and −5.4 and +0.8 ps at ff, but
+scattered from cycle to cycle by 10 to 12 ps rms at tt, 3 to 9 ps at ss and 22 to 23 ps at ff, while vc1
+moved by less than 0.3 mV (about 7 ps) over those cycles. The scatter is the solver's: with the 40 ps step
+cap the tap edges, which rise in about 80 ps, are taken in two steps. The DLL-1 lock deck (line, pump and
+eight channels' load) was run at tt three ways over 450 ns:
+
+| Integration and step cap | Delay after 350 ns, mean and rms | Cycle to cycle | Time points | Run |
+|---|---|---|---|---|
+| trapezoidal, 10 ps | −1.46 ps, 0.45 ps (still settling) | 0.05 ps | 46097 | DLL-1 lock run of the final cell |
+| gear, 40 ps, as in the whole bench | +1.57 ps, 4.70 ps | 4.48 ps | 15317 | lock deck with the whole bench's settings |
+| gear, 20 ps | −1.93 ps, 0.31 ps | 0.13 ps | 23710 | the same at 20 ps |
+
+A 20 ps cap, which the architecture plans, takes the scatter out for 1.55 times the time points; gear at
+40 ps with trtol at 1 had not finished after 27 minutes, against 15 for the 20 ps cap, and was stopped. The
+whole bench stays at 40 ps for now, because at the 1.7 times the run time measured on the previous build its
+runs would take 60 to 95 minutes, so the six DLL rows stay pending with the scatter as their cause.
+Without it, DLL-2 at ss would still be 13 ps short at the first hit, and DLL-1 at ff overshoots by about 25
+ps in its lock deck (the lag of vbpl), so these two remain to be mended in the circuit.
+
+### A planted fault stopped the vernier bench
+
+In the CI run of f3fb760 the planted fault that puts the fast ring's first cell on the DLL-2 bias was not
+seen as caught. With the fault the fast loop gains about 76 ps a passage, so eight crossings cover the
+phase step and there is no eleventh bin edge, and the bench's bisection of that edge stopped it with an
+error, so no LSB reached the lsb_mean row. The bench now says so and skips that bisection where the step
+holds fewer than eleven crossings. At ff the long conversion then asked for a STOP 748 ps after START,
+which the fast capture refuses, because it closes about one dll-2 cell after START. The long conversion is
+now repeated one crossing shorter while its STOP is refused, down to the fewest crossings that cover the
+step.
+
+### Vernier bench run time
+
+The vernier bench took 13.8 to 16.8 minutes a corner and 3.8 minutes a mismatch sample. Its trims now
+start from the vc, slope and vbp found at each corner, a .nodeset on vbp holds the first line deck's
+operating point (sample 7 of the signoff run had lost it there), the line decks stop once the edge has
+left both lines, one pump search a line replaces two or three, the threshold bisection runs 5 steps over
+±12 ps (the same 0.75 ps grid) and widens only where the boundary lies outside, and the eleventh edge comes
+from two conversions that step on the lag at passage 11, which is the arbiter's decision lag found by the
+threshold runs. A mismatch sample's long conversion ends after its last crossing. Against the runs of the
+signoff run of f3fb760 every figure moved by less than its resolution (LSB by at most 0.007 ps, DNL by
+0.0013 LSB, the eleventh edge by 0.1 to 0.6 ps), and the runs at tt, ss and ff took 450, 478 and 460 s
+against 825, 998 and 1006 s, with the machine loaded by ten to fourteen runs. A 10 ps step in the long
+conversion nearly halved its time but moved single decrements by up to 0.81 ps, so the 5 ps step stays.
 
 ### Power over the limit again
 
