@@ -29,8 +29,8 @@ VC_START = {"tt": (0.49262, 0.473603), "ss": (0.683684, 0.625956), "ff": (0.3977
 LOG_SLOPE = {"tt": (-4.42, -4.69), "ss": (-1.10, -2.06), "ff": (-5.45, -5.71)}
 # without a nodeset on vbp the first operating point can fail (nan on vbp1 in a tt sample at the vc above)
 VBP_START = {"tt": (0.6473, 0.6622), "ss": (0.3626, 0.4078), "ff": (0.8714, 0.8830)}
-# each pump's static phase error at the corner and the slope of its net charge a cycle against skew, to start
-# the pump search (the 11-cell line has two pumps)
+# a skew and a slope of net charge a cycle against skew to start each pump search from (the 11-cell line has
+# two pumps); they are the previous pump's figures at the corner, and the search goes on from them
 SKEW_START = {"tt": (-1.5e-12, -1.5e-12), "ss": (3.39e-12, 0.83e-12), "ff": (-3.61e-12, -3.61e-12)}
 CHARGE_SLOPE = {"tt": (1.0e-4, 2.0e-4), "ss": (2.9e-4, 4.2e-4), "ff": (0.9e-4, 1.8e-4)}
 

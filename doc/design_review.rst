@@ -194,8 +194,10 @@ and Verilator and short runs of the core at tt. Each case below is covered by a 
      - A START arriving while arm rises was captured late, and Tf = 300 ps read code 5 with VALID where 9
        is right.
      - serious
-     - The capture's ready settles before the hit edge.
-     - Typical bench case: START 0.2 ns after the edge that raises arm, Tf = 300 ps, a right code or no VALID.
+     - The capture's ready is held by a nand pair that closes on the hit, and started is set by the hit
+       delayed by five buffers (0.29 ns at tt), so the pair has settled before the set.
+     - Typical bench case: START 0.2 ns after the edge that raises arm, Tf = 300 ps, a right code or no
+       VALID; a sweep of the START over arm's edge at tt, ss and ff on the core alone (outside CI).
    * - R23
      - After a START with no STOP the fast capture stayed armed, and a hit 9 ns later launched the fast ring
        against the stale slow pulse and gave VALID with code 7.

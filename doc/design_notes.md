@@ -298,6 +298,32 @@ the guard).
 The busy flag was held in reset while a second START arrived in the same conversion (review case R24). A
 toggle on START, a two-flop synchronizer and an edge detector now count every START while busy.
 
+### A START as arm rose was taken late
+
+In the signoff run of f3fb760 a START 0.2 ns after arm rose at the core, with Tf = 302 ps, read code 4
+with VALID where 8 or 9 is right (review case R22). The core alone, with its biases held at the trimmed vc,
+was run with the START swept in 10 ps steps from 0.3 ns before to 0.5 ns after arm's edge and the STOP 300
+ps later. The kit latch that held ready (sg13g2_dllrq_1) takes 206 ps from D to Q at tt, so a hit that
+closed it after its inside had turned still let ready rise, and ready then set started through the set
+gate while the hit was high. started then followed ready, not the hit:
+
+| Corner | START to started, START long after arm | STARTs taken late | Latest | Code error |
+|---|---|---|---|---|
+| tt_1v20_27 | 106.2 ps | 187 to 338 ps after arm | +157 ps | −4.15 LSB |
+| ss_1v08_m20 | 166.5 ps | 300 ps to past the sweep's end | +283 ps | −7.47 LSB |
+| ff_1v32_85 | 76.2 ps | 135 to 235 ps after arm | +104 ps | −2.74 LSB |
+
+The STOP met the same window in the fast loop. Three buffers on the latch's input were not enough (ready
+still came 228 ps after the hit). ready is now a nand pair held closed by nor(hit, hitd), where hitd is
+the hit through five buf_1 (294 ps at tt) and sets started, so the pair has about 170 ps at tt to settle
+before the set. Holding the pair until hitd falls keeps it from reopening on the hit's falling edge. Over
+the same sweep every offset then gave a capture within 2 ps of the late START's or none at tt and ff, and
+one offset at ss came 2.2 ps late. A sweep in 0.3 ps steps at tt still shows a metastable window about
+0.7 ps wide (219.1 ps after arm: 87 ps late). START to started is now 399, 630 and 286 ps at tt, ss and
+ff, and the five buffers in each loop's timed path add an offset between the captures under mismatch that
+has not been measured. A hit must be wider than the buffer chain (0.3 ns at tt, 0.46 ns at ss), or the
+pair reopens before hitd rises; the benches' hits are 0.5 ns wide.
+
 ### Bad inputs run in the typical bench
 
 The bad inputs had a bench of their own, which repeated the power-up and the 500 ns lock of the typical
