@@ -34,29 +34,30 @@ copies of the line cell, so its delay difference between the two biases follows 
 
 ## Results
 
-Every figure below comes from the signoff run of commit f3fb760 on a clean clone, on the transistor
-netlists (schematic, no layout yet), unless the row names another run. Rows not yet met are listed in
+Every figure below comes from the CI run of commit fb662fe on a clean clone, on the transistor netlists
+(schematic, no layout yet), unless the row names another run. Rows not yet met are listed in
 `signoff/pending` with their best figure. The LSB follows the reference only where both DLLs lock, and in
-this run neither DLL was locked before the first hit of the whole bench at any corner.
+this run both lines were not found locked before the first hit of the whole bench at any corner.
 
 | Row | Bench, corner | Figure | Limit |
 |---|---|---|---|
-| lsb_mean | vernier at tt, ss, ff | 35.71, 38.01, 34.06 ps | 32 to 44 ps |
-| dnl | vernier at tt, ss, ff | 0.405, 0.214, 0.218 LSB | 0.5 LSB |
-| lsb_sigma | vernier, 20 mismatch samples at tt | not met: σ/mean 0.307 over 18 samples (LSB 17.1 to 51.4 ps), two samples gave no figure | σ/mean 0.15 |
+| lsb_mean | vernier at tt, ss, ff | 35.67, 38.11, 34.04 ps | 32 to 44 ps |
+| dnl | vernier at tt, ss, ff | 0.394, 0.214, 0.213 LSB | 0.5 LSB |
+| lsb_sigma | vernier, 20 mismatch samples at tt | not met: σ/mean 0.238 over 19 samples (LSB 19.2 to 54.4 ps, computed from their printed LSBs), one sample stopped the bench | σ/mean 0.15 |
 | vc window | vernier at tt, ss, ff | vc1 0.493, 0.683, 0.398 V; vc2 0.474, 0.626, 0.382 V | 0.35 V to VDD − 0.35 V |
-| static phase error | vernier pump search at tt, ss, ff | DLL-1 1.50, 3.39, 3.61 ps; DLL-2 1.50, 0.83, 3.61 ps (not met at ss and ff) | 3 ps |
-| replica | vernier at tt, ss, ff | 0.000, 0.005, 0.000 % | 0.7 % |
-| loop period | vernier at tt, ss, ff | slow 1472, 1555, 1436 ps; fast 1435, 1516, 1400 ps | 1.4 to 1.6 ns |
-| function | whole at tt, ss, ff | not met: 1, 1 and 3 code errors | 0 |
-| DLL rows | whole at tt, ss, ff | not met: no lock within 15 ps held over 20 cycles before the first hit | 1000 ns, 15 ps, 15 ps |
-| power | whole at tt | not met: 1.407 mW (transistors; the logic's estimate is still to be added) | 1.0 mW (0.85 mW for the transistors) |
+| static phase error | vernier pump search at tt, ss, ff | DLL-1 0.61, 1.78, 1.94 ps; DLL-2 0.99, 0.50, 2.46 ps | 3 ps |
+| replica | vernier at tt, ss, ff | 0.003, 0.000, 0.000 % | 0.7 % |
+| loop period | vernier at tt, ss, ff | slow 1473, 1555, 1436 ps; fast 1435, 1516, 1400.3 ps | 1.4 to 1.6 ns |
+| function | whole at tt, ss, ff | not met: 2, 1 and 3 code errors | 0 |
+| DLL rows | whole at tt, ss, ff | not met: only DLL-1 at tt (456.6 ns, 4.68 ps, overshoot 66.1 ps) and DLL-2 at ss (411.7 ns, 4.51 ps, 6.39 ps) were found locked; the 40 ps step cap scatters the line delays by 9 to 23 ps rms | 1000 ns, 15 ps, 15 ps |
+| power | whole at tt | not met: 1.434 mW (transistors; the logic's estimate is still to be added) | 1.0 mW (0.85 mW for the transistors) |
 | function_sweep | typical at tt | 0 of 12 hits wrong | 0 |
-| bad_inputs | typical at tt | not met: a START 0.2 ns after arm rises read code 4 where 8 or 9 is right (R22); the other four right | 0 |
+| bad_inputs | typical at tt | 0 wrong of five, including a START 0.2 ns after arm rises (no VALID) | 0 |
 | codes_to_fifteen, orphan_stop, busy_count, late_stop | logic_cases | 0, 0, 0, 0 | 0 |
 
 The vernier bench trims each line to one period with ideal bias sources, so its LSB and DNL hold where the
-DLLs lock. A second draw of 20 samples (seed 7, outside CI) gave σ/mean 0.342 over 19 samples.
+DLLs lock. The static phase errors at the five crossings come from the pump search alone (outside CI):
+0.25 to 2.24 ps.
 
 ## Blocks
 
@@ -69,7 +70,7 @@ DLLs lock. A second draw of 20 samples (seed 7, outside CI) gave σ/mean 0.342 o
 | circuits/dll12.sp, circuits/dll11.sp | the two delay-locked loops |
 | circuits/loop_cell.sp | ring cell, eight copies of the delay cell |
 | circuits/edge_detector.sp | ring pulse regenerator, width from one dll-2 cell |
-| circuits/vernier_loop.sp | capture latch, launch, three loop cells, regenerator |
+| circuits/vernier_loop.sp | capture (nand pair, set delayed behind it), launch, three loop cells, regenerator |
 | circuits/arbiter.sp | edge-set request latches and grant |
 | circuits/vernier_core.sp | both loops, the fast capture's close, the arbiter and bias decoupling |
 | circuits/channel_load.sp | bias load of one further channel, its starving gates and decoupling |
@@ -95,16 +96,16 @@ control for ngspice's d_cosim with Verilator.
 | Command | What it runs | Run time |
 |---|---|---|
 | `make unit` | the measurement code's tests | seconds |
-| `make typical` | whole circuit at typical: power-up, lock, the sweep of one phase step and the bad inputs | about 70 min |
-| `make codedensity CORNER=ss_1v08_m20` | vernier core bench: trims, pump search, code density, filtered bins and DNL | 12 to 15 min |
-| `make test` | the tests, then `signoff run` on each configuration and the pending list | about 90 min on eight cores: the spec check took 69 min in the run above, and the planted fault adds three vernier runs |
+| `make typical` | whole circuit at typical: power-up, lock, the sweep of one phase step and the bad inputs | about 80 min |
+| `make codedensity CORNER=ss_1v08_m20` | vernier core bench: trims, pump search, code density, filtered bins and DNL | 8 to 10 min |
+| `make test` | the tests, then `signoff run` on each configuration and the pending list | about 90 min on eight cores (86 min in the run above: the spec check 80 min, the planted faults 6 min) |
 | `signoff sim benches/crossings.toml BENCH --corner NAME` | one bench at a crossing of the specification's ranges (outside CI) | as the bench |
 
 `.ci/run` installs what is missing and runs `make venv` and `make test`.
 
 Some figures are computed from simulated ones rather than simulated themselves: the LSB is the mean gain of the
 fast edge on the slow one per passage over a short and a long conversion, the DNL comes from the bin edges that a bisection of Tf finds,
-the eleventh edge's predicted error from the crossing times of the top conversion, power is the mean of
+the eleventh edge's predicted error from the crossing times of the top conversion and its found error from two conversions that step on the lag at passage 11, power is the mean of
 supply voltage times current over a 200 ns window, the lock wait ratio is the logic's wait over the later
 DLL lock time, and the loop gains and lock times at the crossings in the design notes are read from the
 lock runs' error ratios.

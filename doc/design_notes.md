@@ -380,7 +380,9 @@ A 20 ps cap, which the architecture plans, takes the scatter out for 1.55 times 
 whole bench stays at 40 ps for now, because at the 1.7 times the run time measured on the previous build its
 runs would take 60 to 95 minutes, so the six DLL rows stay pending with the scatter as their cause.
 Without it, DLL-2 at ss would still be 13 ps short at the first hit, and DLL-1 at ff overshoots by about 25
-ps in its lock deck (the lag of vbpl), so these two remain to be mended in the circuit.
+ps in its lock deck (the lag of vbpl), so these two remain to be mended in the circuit. In the CI run of
+fb662fe, with the revised pump and detector, the scatter let one line through at two corners: DLL-1 at tt
+(lock 456.6 ns, phase error 4.68 ps, overshoot 66.1 ps) and DLL-2 at ss (411.7 ns, 4.51 ps, 6.39 ps).
 
 ### A planted fault stopped the vernier bench
 
@@ -429,37 +431,41 @@ allows:
 | first build, starving devices at L = 0.5 um | 0.235 | 27.1 to 63.2 ps | signoff run of the first build |
 | starving devices sized by L√I, loop cells of eight copies | 0.307 (18 of 20 samples) | 17.1 to 51.4 ps | signoff run of f3fb760 |
 | the same, second draw (seed 7) | 0.342 (19 of 20 samples) | 16.3 to 53.9 ps | `signoff sim ... vernier --samples 20 --seed 7` at tt |
+| the same loop cells, revised capture, vernier bench with a vbp nodeset | 0.238 (19 of 20 samples) | 19.2 to 54.4 ps | CI run of fb662fe, from the samples' printed LSBs |
 
 The plan's matching of the starving devices gives about 4.5 ps of period-difference sigma, while the
 samples spread by 10 to 10.5 ps, so most of the spread now comes from the devices outside the loop cells:
 the capture, launch and regenerator gates and the arbiter, which are kit cells at their least size and
 whose delays add directly to each loop's period. Three of the forty samples failed: one lost its operating point at
-vbp1 in a trim deck, and two gave no done, because their fast loop did not gain on the slow one. Gates on
+vbp1 in a trim deck, and two gave no done, because their fast loop did not gain on the slow one. In the CI
+run of fb662fe sample 20 stopped the bench because its fast loop gained only 6.25 ps a passage, so that
+signoff gave the row no figure; the 0.238 is computed from the other nineteen. The loop cells did not
+change between the two runs. Whether the move from 0.307 comes from the draw, which the capture's added
+cells may reshuffle, or from the bench's vbp nodeset was not separated, so it is not counted as a gain. Gates on
 the slow edges of 1 um² or more (review case R17) are the next step.
 
 ## Run times
 
-The times below are wall times of the runs in the signoff run of commit f3fb760 on a clean clone, on eight
-cores with eight runs side by side (and, for the last half hour, a second draw of mismatch samples beside
-them), read from the run folders under build/signoff. They add up to about 375 core-minutes with the planted fault's three vernier runs, against the
-architecture's 200, and the longest run took 69 minutes, against 35.
+The times below are wall times of the runs in the CI run of commit fb662fe on a clean clone, on eight cores
+with up to eight runs side by side, read from the run folders under build/signoff. They add up to about 331
+core-minutes with the planted faults, against the architecture's 200, and the longest run took 80 minutes,
+against 35. The CI run took 86 minutes from set-up to verdict.
 
-| Bench | Corner | Run time | Budget |
-|---|---|---|---|
-| typical | tt | 69 min | 35 min |
-| whole | tt, ss, ff | 46.7, 35.8 and 55.8 min | 20 min |
-| vernier | tt, ss, ff | 13.8, 16.6 and 16.8 min | 4 min |
-| vernier | 20 mismatch samples at tt | 3.8 min on average, 5.1 at most, 75.6 min in all | 2.5 min |
-| vernier with the planted fault | tt, ss, ff | about 15 min each (estimated from the clean runs) | |
-| logic_cases | none | seconds | |
+| Bench | Corner | Run time | Before (signoff run of f3fb760) | Budget |
+|---|---|---|---|---|
+| typical | tt | 79.9 min | 69 min | 35 min |
+| whole | tt, ss, ff | 51.3, 36.4 and 62.8 min | 46.7, 35.8 and 55.8 min | 20 min |
+| vernier | tt, ss, ff | 8.8, 9.5 and 9.2 min | 13.8, 16.6 and 16.8 min | 4 min |
+| vernier | 20 mismatch samples at tt | 2.8 min on average, 4.1 at most, 55.8 min in all | 3.8, 5.1 and 75.6 min | 2.5 min |
+| planted faults | vernier at tt, ss, ff and logic_cases | 16.9 min in all | about 45 min | |
+| logic_cases | none | seconds | | |
 
 The whole-circuit benches grew from 23 to 47 minutes at tt with the 28-transistor cell (whole runs at tt
 of the integrated tree with 16 and 28 transistors a cell), because every line cell and every loop cell
-gained twelve devices and the keepers add time steps on each edge. The vernier bench spends its time at tt
-on the trims (60 s), the two pump searches (150 s), the replica (35 s), the short and top conversions (145
-s), the threshold bisection (82 s) and the eleventh-edge bisection (about 200 s); one pump round, fewer
-bisection steps and an eleventh edge from two points would bring it to about 400 s. The overrun is on the
-pending list.
+gained twelve devices and the keepers add time steps on each edge. The typical and whole runs took 7 to 15
+% longer than in the run of f3fb760; the capture's ten added buffers are few beside 1438 transistors, and
+the two runs were not repeated on an idle machine to separate the cause from the machine's load. The
+vernier bench's cuts are in "Vernier bench run time" above. The overrun is on the pending list.
 
 ## Tuning range
 
