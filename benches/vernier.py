@@ -365,6 +365,16 @@ class Bench:
         return lag
 
 
+def coded_conversion(bench, bias, reference, tf, stop_time, name):
+    """One conversion at Tf on the first conversion's devices, with its code (None where done never rose)."""
+    result = bench.conversion(bias, tf, stop_time, name, step="5p")
+    bench.check_fingerprint(result, reference, name)
+    code = bench.code(result)
+    if code == 0:
+        raise BenchError(f"{name}: code 0 at Tf = {tf / PS:.2f} ps")
+    return result, code
+
+
 def bisect(bench, bias, reference, low, high, steps, below, stop_time, tag, record=None):
     """Tf at the boundary where the code changes from below to below + 1, by bisection between low and high.
 
@@ -373,11 +383,7 @@ def bisect(bench, bias, reference, low, high, steps, below, stop_time, tag, reco
     for step in range(steps):
         tf = (low + high) / 2
         name = f"{tag}_{step}"
-        result = bench.conversion(bias, tf, stop_time, name, step="5p")
-        bench.check_fingerprint(result, reference, name)
-        code = bench.code(result)
-        if code == 0:
-            raise BenchError(f"{name}: code 0 at Tf = {tf / PS:.2f} ps")
+        result, code = coded_conversion(bench, bias, reference, tf, stop_time, name)
         if record is not None:
             slow, fast = result["slow"], result["fast"]
             if slow.size < below or fast.size < below:
@@ -415,11 +421,7 @@ def edge_by_lag(bench, bias, reference, tf, threshold, passage, rounds, stop_tim
     low, high = -np.inf, np.inf
     for step in range(rounds):
         name = f"{tag}_{step}"
-        result = bench.conversion(bias, tf, stop_time, name, step="5p")
-        bench.check_fingerprint(result, reference, name)
-        code = bench.code(result)
-        if code == 0:
-            raise BenchError(f"{name}: code 0 at Tf = {tf / PS:.2f} ps")
+        result, code = coded_conversion(bench, bias, reference, tf, stop_time, name)
         if code is not None and code < passage:
             return None
         if code == passage:
