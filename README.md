@@ -56,8 +56,9 @@ this run both lines were not found locked before the first hit of the whole benc
 | codes_to_fifteen, orphan_stop, busy_count, late_stop | logic_cases | 0, 0, 0, 0 | 0 |
 
 The vernier bench trims each line to one period with ideal bias sources, so its LSB and DNL hold where the
-DLLs lock. The static phase errors at the five crossings come from the pump search alone (outside CI):
-0.25 to 2.24 ps.
+DLLs lock. At the five crossings of the specification's ranges (vernier runs of commit 2185c78, outside
+CI) the LSB is 33.9 to 38.2 ps and the static phase errors 0.20 to 2.23 ps, while the DNL at ff_1v08_85
+(0.607 LSB) and the fast loop period at ff_1v32_m20 (1397.2 ps) are missed.
 
 ## Blocks
 

@@ -502,17 +502,18 @@ cell's pulse test and lock table ran at the same corners.
 
 | Corner | Vernier: LSB, DNL, slow/fast period | Static phase error DLL-1, DLL-2 | DLL lock runs (lock, phase error, overshoot) |
 |---|---|---|---|
-| ss_1v08_85 | 38.15 ps, 0.281 LSB, 1556/1517 ps | +1.55, −0.08 ps | no lock within 600 ns: DLL-1 −6.7 ps at 592 ns, DLL-2 −15 ps at 593 ns |
-| ff_1v08_85 | 36.31 ps, 0.607 LSB, 1474/1436 ps | −3.08, −3.08 ps | not run with the final cell |
-| ff_1v32_m20 | 33.94 ps, 0.249 LSB, 1432/1397 ps | −1.77, −2.31 ps | DLL-1 247.5 ns, 2.65 ps, 75.8 ps; DLL-2 352.5 ns, 3.93 ps, 3.43 ps |
-| ss_1v08_m20_rcbcs | 37.94 ps, 0.140 LSB, 1553/1514 ps | +2.97, +0.54 ps | not run with the final cell |
-| ff_1v32_85_rcwcs | 34.67 ps, 0.211 LSB, 1439/1403 ps | −3.69, −3.42 ps | not run with the final cell |
+| ss_1v08_85 | 38.23 ps, 0.297 LSB, 1556/1517 ps | +0.90, +0.20 ps | no lock within 600 ns: DLL-1 −6.7 ps at 592 ns, DLL-2 −15 ps at 593 ns |
+| ff_1v08_85 | 36.32 ps, 0.607 LSB, 1474/1437 ps | −1.91, −2.15 ps | not run with the final cell |
+| ff_1v32_m20 | 33.94 ps, 0.259 LSB, 1432/1397 ps | −1.18, −1.85 ps | DLL-1 247.5 ns, 2.65 ps, 75.8 ps; DLL-2 352.5 ns, 3.93 ps, 3.43 ps |
+| ss_1v08_m20_rcbcs | 38.05 ps, 0.140 LSB, 1553/1514 ps | +1.49, +0.39 ps | not run with the final cell |
+| ff_1v32_85_rcwcs | 34.70 ps, 0.204 LSB, 1439/1403 ps | −2.23, −2.02 ps | not run with the final cell |
 
-The vernier figures and static phase errors come from the vernier runs of the final core (its pump search
-at the trimmed vc), and the lock runs from the DLL lock benches with the final cell.
-These failed: at ss_1v08_85 neither DLL locks within the 511 ns lock wait, because the line slope there is
-a sixth of that at ff_1v32_m20 and the loop gain falls to 0.02 to 0.05 a cycle; at ff_1v08_85 the DNL is
-0.607 LSB from a partial last bin of 14.3 ps, over LSB/4, because the LSB is 4 % low; at ff_1v32_m20 the
-fast loop period is 1397 ps, 3 ps under 1.4 ns, and DLL-1 overshoots by 75.8 ps through the lag of its
-line bias; and the static phase error is over 3 ps at ff_1v08_85 and ff_1v32_85_rcwcs. Each is on
-the pending list.
+The vernier figures and static phase errors come from the vernier runs of commit 2185c78 (revised pump,
+detector and capture; its pump search at the trimmed vc), 11 to 12 minutes a run beside the CI run, and
+the lock runs from the DLL lock benches with the final cell and the pump of f3fb760, which were not
+repeated. These failed: at ss_1v08_85 neither DLL locks within the 511 ns lock wait, because the line slope
+there is a sixth of that at ff_1v32_m20 and the loop gain falls to 0.02 to 0.05 a cycle; at ff_1v08_85 the
+DNL is 0.607 LSB from a partial last bin of 14.3 ps, over LSB/4, because the LSB is 4 % low; and at
+ff_1v32_m20 the fast loop period is 1397 ps, 3 ps under 1.4 ns, and DLL-1 overshoots by 75.8 ps through the
+lag of its line bias. The static phase error, over 3 ps at ff_1v08_85 and ff_1v32_85_rcwcs with the
+previous pump, is now within 2.3 ps at every crossing. Each failure is on the pending list.
