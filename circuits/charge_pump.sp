@@ -32,7 +32,7 @@ xmdc vc ncasc dnx vss sg13_lv_nmos w=56u l=0.5u ng=56 as=9.86p ad=9.52p ps=77.72
 
 * pmos mirror into vc
 xmm1 m1 mirror vdd vdd sg13_lv_pmos w=21u l=0.3u ng=14 as=4.08p ad=3.57p ps=29.44u pd=25.76u $ small gate, so it follows a short pulse; 42u left 4.3 ps of static error at ff
-xmm1c mirror pcasc m1 vdd sg13_lv_pmos w=84u l=0.5u ng=28 as=15.3p ad=14.28p ps=100.2u pd=93.52u $ twice the first cut's width, with xmpcd, so up falls 2.2 % short of dn at the ss lock, not 3.5 %; short for speed, at l=1u and 2u the static error at ff grew to 4.3 and 10.9 ps
+xmm1c mirror pcasc m1 vdd sg13_lv_pmos w=84u l=0.5u ng=28 as=15.3p ad=14.28p ps=100.2u pd=93.52u $ twice the previous 42u, with xmpcd, so up falls 2.2 % short of dn at the ss lock, not 3.5 %; short for speed, at l=1u and 2u the static error at ff grew to 4.3 and 10.9 ps
 xmm2 m2 mirror vdd vdd sg13_lv_pmos w=21u l=0.3u ng=14 as=4.08p ad=3.57p ps=29.44u pd=25.76u
 xmm2c vc pcasc m2 vdd sg13_lv_pmos w=84u l=0.5u ng=28 as=15.3p ad=14.28p ps=100.2u pd=93.52u
 

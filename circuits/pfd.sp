@@ -20,7 +20,7 @@ xmd6 bd fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 * reset when both are set
 * Each reset gate takes qbu and qbd in both orders of its pmos stack, so both flops see the same load and
 * both resets rise together whichever input comes last.
-xrup1 rstu_a qbu vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacks and pull-downs twice the first cut's width; alone they took 0.4 to 0.6 ps off the static error
+xrup1 rstu_a qbu vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacks and pull-downs twice their previous width; alone they took 0.4 to 0.6 ps off the static error
 xrup2 rstu qbd rstu_a vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrup3 rstu_b qbd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrup4 rstu qbu rstu_b vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -43,7 +43,7 @@ xna2 armb arm rstn vdd vss sg13g2_nand2_1
 xnaq armq qbu vss vdd vss sg13g2_nand2_1 $ loads qbu as the latch loads qbd
 
 * drivers: up and dn switch the pump cells, upb and dnb their dummies
-xiu0 qu qbu vdd vss sg13g2_buf_2 $ keeps the driver's load off qbu; the overlap fell from 340 to 260 ps at ss and from 127 to 96 ps at ff
+xiu0 qu qbu vdd vss sg13g2_buf_2 $ keeps the driver's load off qbu; with the wider reset path the up and dn overlap fell from 340 to 260 ps at ss and from 127 to 96 ps at ff
 xiu1 up qu vdd vss sg13g2_inv_4 $ brings the switches of two pumps to the rail within the reset overlap; inv_8 left 1 to 2 ps more static error
 xiu2 upb up vdd vss sg13g2_inv_2
 xid0 qd qbd vdd vss sg13g2_buf_2
