@@ -17,7 +17,7 @@ xcb2 startedbuf startedn vdd vss sg13g2_inv_1
 xcd startedbuf close vc2 vbp2 vdd vss delay_cell
 xfb1 faststartedn faststarted vdd vss sg13g2_inv_1
 
-* started of the fast loop gets the load of the slow one
+* started of the fast loop gets the load of the slow one, so the started port must drive one buf_1 input
 xstartdummy startdummy faststarted vdd vss sg13g2_buf_1
 
 xarb slow fast clear done vdd vss arbiter

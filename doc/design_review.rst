@@ -263,3 +263,9 @@ Review of the revised plan
      - moderate
      - Loop period capped at 1.6 ns, dead time stated as about 55 ns.
      - Loop-period row of the project's own, dead time printed by the typical bench.
+   * - R32
+     - The README omitted started's one-buf_1 load and rstn held low through the supply ramp, and gave
+       37.9 ps a passage against 33.9 to 38.2 ps measured.
+     - moderate
+     - README states each.
+     - lsb_mean row; benches load started and release rstn as stated.

@@ -3,14 +3,18 @@
 GARVI is a gated, auto-resetting vernier fine interpolator for a calorimeter timing channel, on IHP SG13G2
 (sg13_lv devices, 1.2 V). A hit is a START edge followed by a STOP edge up to one phase step (416.7 ps) later.
 START launches a pulse in a slow ring of three loop cells (τ2 τ2 τ2) and STOP one in a fast ring (τ1 τ2 τ2).
-The fast pulse gains τ2 − τ1 = 37.9 ps on each passage, an arbiter finds the passage on which it overtakes
-the slow one, and a Johnson counter clocked by the fast ring holds the count. The conversion control then
-captures the code, clears both rings and arms the channel again.
+On each passage the fast pulse gains about τ2 − τ1 = 37.9 ps on the slow one, an arbiter finds the passage
+on which it overtakes the slow one, and a Johnson counter clocked by the fast ring holds the count. The
+conversion control then captures the code, clears both rings and arms the channel again.
 
 The cell delays come from two delay-locked loops on the 200 MHz reference: DLL-1 locks 12 cells to one period
 (τ1 = 416.7 ps) and DLL-2 locks 11 cells (τ2 = 454.5 ps). Their control voltages bias the ring cells of eight
-channels, so that the LSB follows the reference over process, supply and temperature. A loop cell is eight
-copies of the line cell, so its delay difference between the two biases follows the line cell's exactly.
+channels. A loop cell is eight copies of the line cell, and at fixed biases its delay difference between the
+two biases follows the line cell's (the replica row). Each conversion pulls the shared biases, so the gain
+per passage is close to τ2 − τ1 but not equal to it. In the vernier runs it was 35.67, 38.11 and 34.04 ps
+at tt, ss and ff (CI run of fb662fe) and 33.9 to 38.2 ps at the five crossings of the specification's ranges
+(commit 2185c78), and a phase step holds 11 or 12 codes. Codes must therefore be scaled by a calibrated
+gain, not by the nominal 37.9 ps.
 
 ```
                  clk (200 MHz)
@@ -86,6 +90,17 @@ whose fast ring has not launched one reference period after started (a START wit
 ends with timeout. None of these raises VALID, and each re-arms the channel. Every START that arrives while
 the channel is busy adds one to the busy count. After reset the channel waits 100 reference cycles for the
 DLLs to lock.
+
+Each line's preset charges vc to VDD and pulls vbp low only while rstn is low, so rstn must be held low
+while the supply ramps and released only once VDD is within its range. The whole-circuit benches ramp VDD in 20 ns
+and release rstn at 38.5 ns, 18.5 ns after the ramp ends. A DLL whose rstn rises with the supply is never
+preset and does not lock.
+
+The core's started output is also the node that launches the slow ring, and the fast loop carries one
+sg13g2_buf_1 input on its own started as a dummy. The two launches therefore match only while started drives
+exactly one sg13g2_buf_1 input, placed at the core, and the conversion control connects behind that buffer,
+as in every bench. Any other load on started moves every bin edge, so the conversion control's inputs must
+not be wired to the port directly.
 
 ## Running
 
