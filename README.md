@@ -11,10 +11,10 @@ The cell delays come from two delay-locked loops on the 200 MHz reference: DLL-1
 (τ1 = 416.7 ps) and DLL-2 locks 11 cells (τ2 = 454.5 ps). Their control voltages bias the ring cells of eight
 channels. A loop cell is eight copies of the line cell, and at fixed biases its delay difference between the
 two biases follows the line cell's (the replica row). Each conversion pulls the shared biases, so the gain
-per passage is close to τ2 − τ1 but not equal to it. In the vernier runs it was 35.67, 38.11 and 34.04 ps
-at tt, ss and ff (CI run of fb662fe) and 33.9 to 38.2 ps at the five crossings of the specification's ranges
-(commit 2185c78), and a phase step holds 11 or 12 codes. Codes must therefore be scaled by a calibrated
-gain, not by the nominal 37.9 ps.
+per passage is close to τ2 − τ1 but not equal to it. Over the vernier runs at tt, ss, ff and the five
+crossings of the specification's ranges it lies between 33.9 and 38.2 ps (runs named under Results), and a
+phase step holds 11 or 12 codes (12, 11 and 12 at tt, ss and ff in the CI run of 3787657). Codes must
+therefore be scaled by a calibrated gain, not by the nominal 37.9 ps.
 
 ```
                  clk (200 MHz)
@@ -92,9 +92,9 @@ the channel is busy adds one to the busy count. After reset the channel waits 10
 DLLs to lock.
 
 Each line's preset charges vc to VDD and pulls vbp low only while rstn is low, so rstn must be held low
-while the supply ramps and released only once VDD is within its range. The whole-circuit benches ramp VDD in 20 ns
-and release rstn at 38.5 ns, 18.5 ns after the ramp ends. A DLL whose rstn rises with the supply is never
-preset and does not lock.
+while the supply ramps and released only once VDD is within its range. The whole-circuit benches ramp VDD
+in 20 ns and release rstn at 38.5 ns, 18.5 ns after the ramp ends. A DLL whose rstn rises with the supply
+is never preset and does not lock.
 
 The core's started output is also the node that launches the slow ring, and the fast loop carries one
 sg13g2_buf_1 input on its own started as a dummy. The two launches therefore match only while started drives
